@@ -1,0 +1,200 @@
+"""The detector on the rig: the whole fd_top, or its analog front with the logic levels from sources."""
+
+import numpy as np
+
+from rig import (
+    CHANGE_PHASE,
+    EN_RISE,
+    LEAF_CELLS,
+    PERIOD,
+    READ_PHASE,
+    SETTLE_CYCLES,
+    BenchError,
+    Rig,
+    clock_edge,
+    edge_after,
+)
+from model import measure  # noqa: E402  (rig puts the project on the path)
+
+SOURCES = """
+Vsupply vdd 0 {vdd}
+Vground vss 0 0
+Vcore vcore_drive 0 {vcore}
+Rcore vcore_drive vcore 50
+Vref vref_drive 0 {vref}
+Rref vref_drive vref 50
+Vclock clock_drive 0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
+Rclock clock_drive clk 100
+"""
+
+PINS = "\n".join(
+    [f"Vthr{i} thr{i} 0 0" for i in range(4)] + [f"Vtrim{i} trim{i} 0 0" for i in range(5)]
+)
+
+WHOLE = """
+Venable enable_drive 0 pwl(0 0 5n 0 5.05n {vdd})
+Renable enable_drive en 1k
+xdut vcore vref clk en thr0 thr1 thr2 thr3 trim0 trim1 trim2 trim3 trim4 droop vdd vss fd_top
+xload droop vss vss vdd vdd dout sky130_fd_sc_hd__buf_1
+"""
+
+# the logic's outputs for threshold code 0, held by sources
+FRONT = (
+    "\nVdiven diven 0 {vdd}\nVclken clken 0 {vdd}\nVsel0 sel0 0 {vdd}\n"
+    + "\n".join(f"Vsel{i} sel{i} 0 0" for i in range(1, 16))
+    + "\n"
+    + "\n".join(f"Vcb{i} cb{i} 0 0" for i in range(4))
+    + """
+xdivider vcore vref diven sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ cb0 cb1 cb2 cb3 tap refi vdd vss fd_divider
+xclock clk clken clki vdd vss fd_clkbuf
+xcore tap refi clki trim0 trim1 trim2 trim3 trim4 qp qn vdd vss fd_core
+xlatch qp qn clken droop vdd vss fd_srlatch
+xload droop vss vss vdd vdd dout sky130_fd_sc_hd__buf_1
+"""
+)
+
+
+class Detector:
+    def __init__(self, name, whole, extra_save=()):
+        self.whole = whole
+        prefix = "xdut." if whole else ""
+        self.tap = prefix + "tap"
+        self.refi = prefix + "refi"
+        self.clki = prefix + "clki"
+        save = [self.tap, self.refi, self.clki, "dout", "vcore", "clk"] + list(extra_save)
+        if whole:
+            body = SOURCES + PINS + WHOLE
+            includes = ("fd_core.sp", "fd_top.sp")
+            cells = LEAF_CELLS + ("fd_ctrl",)
+        else:
+            body = SOURCES + PINS + FRONT
+            includes = ("fd_core.sp",)
+            cells = LEAF_CELLS
+        self.rig = Rig(name, body, includes=includes, save=save, cells=cells)
+        self.vdd = self.rig.vdd
+        self.vref = self.rig.settings["vref"]
+        self.vcore = self.rig.settings["vcore"]
+        self.edge = 0
+        self.ratio = None
+        self.code = None
+        self.trials = {}
+        self.samples = {}
+
+    # timing
+
+    def _run_cycles(self, cycles):
+        self.edge += cycles
+        self.rig.run_until(clock_edge(self.edge) + CHANGE_PHASE)
+
+    def restart(self):
+        """A fresh transient from the operating point of the pins as they are set now."""
+        self.rig.restart()
+        self.edge = 0
+
+    def wake(self):
+        """Runs until the comparator clock is running and the tap has settled, and reads the tap ratio."""
+        if self.whole:
+            first = edge_after(EN_RISE) + SETTLE_CYCLES + 2
+            self._run_cycles(first + 8)
+            clki = self.rig.at(self.clki, [clock_edge(self.edge - 3) + 0.3e-9])[0]
+            if clki < 0.5 * self.vdd:
+                raise BenchError("the comparator clock has not started after the settling count")
+        else:
+            self._run_cycles(3)
+        self.measure_ratio()
+
+    def measure_ratio(self):
+        instant = clock_edge(self.edge - 1)
+        tap = self.rig.at(self.tap, [instant])[0]
+        vcore = self.rig.at("vcore", [instant])[0]
+        self.ratio = tap / vcore
+
+    # pins
+
+    def set_trim(self, code):
+        if not 0 <= code < 32:
+            raise BenchError(f"trim code {code} out of range")
+        for bit in range(5):
+            self.rig.set(f"vtrim{bit}", self.vdd if code >> bit & 1 else 0.0)
+        self.code = code
+
+    def set_threshold(self, code):
+        """Threshold pins of the whole detector, or the decoded logic levels of the front."""
+        if not 0 <= code < 16:
+            raise BenchError(f"threshold code {code} out of range")
+        if self.whole:
+            for bit in range(4):
+                self.rig.set(f"vthr{bit}", self.vdd if code >> bit & 1 else 0.0)
+            return
+        for tap in range(16):
+            self.rig.set(f"vsel{tap}", self.vdd if tap == code else 0.0)
+        for bit in range(4):
+            self.rig.set(f"vcb{bit}", self.vdd if code >> bit & 1 else 0.0)
+
+    def set_vcore(self, value):
+        self.rig.set("vcore", value)
+
+    def vcore_for(self, tap_input):
+        """VCORE that puts the tap `tap_input` above the reference, from the measured ratio."""
+        return (self.vref + tap_input) / self.ratio
+
+    # decisions
+
+    def sequence(self, vcores, cycles_per_value=1):
+        """Applies VCORE values one per cycle (changing at the falling edge) and returns
+        the tap input at each sampling edge and the decision that followed (True is a droop)."""
+        first = self.edge + 1
+        for value in vcores:
+            self.set_vcore(value)
+            self._run_cycles(cycles_per_value)
+        self._run_cycles(1)
+        edges = np.arange(first, first + len(vcores) * cycles_per_value)
+        instants = clock_edge(edges)
+        tap = self.rig.at(self.tap, instants)
+        refi = self.rig.at(self.refi, instants)
+        self.samples = {"tap": tap, "refi": refi, "vcore": self.rig.at("vcore", instants)}
+        droop = self.rig.levels("dout", instants + READ_PHASE)
+        return tap - refi, droop
+
+    def trial(self, tap_input):
+        """One decision with the tap set about `tap_input` above the reference."""
+        measured, droop = self.sequence([self.vcore_for(tap_input)])
+        self.trials[tap_input] = (measured[0], self.samples["vcore"][0])
+        return measured[0], droop[0]
+
+    def offset(self, centre=0.0, span=0.03, steps=10):
+        """Tap input at which the decision turns, by bisection on the VCORE setting.
+
+        The bracket is kept in settings, and the offset is the mean of the tap inputs
+        actually measured at its two ends."""
+        return self.turn(centre, span, steps)[0]
+
+    def turn(self, centre=0.0, span=0.03, steps=10):
+        """Tap input and VCORE at which the decision turns."""
+        self.trials = {}
+        low, high = measure.bisect(lambda setting: not self.trial(setting)[1], centre - span, centre + span, steps)
+        return tuple(0.5 * (a + b) for a, b in zip(self.trials[low], self.trials[high]))
+
+    def droop_at_zero(self, code):
+        self.set_trim(code)
+        return bool(self.trial(0.0)[1])
+
+    def trim_search(self, steps=10):
+        """Trim code with the least offset magnitude, and that offset."""
+        candidates = measure.sar_trim(self.droop_at_zero)
+        results = {}
+
+        def offset_of(code):
+            self.set_trim(code)
+            results[code] = self.offset(steps=steps)
+            return results[code]
+
+        code, residual = measure.pick_trim(candidates, offset_of)
+        self.set_trim(code)
+        return code, residual
+
+
+def alternating(count, first):
+    """Signs of an input that alternates every cycle, starting with `first` (+1 or -1)."""
+    return [first * (1 if index % 2 == 0 else -1) for index in range(count)]

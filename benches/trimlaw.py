@@ -1,0 +1,33 @@
+"""Offset at all 32 trim codes: the range on the weaker side of zero and the largest step."""
+
+from rig import figure, main
+from model import measure  # noqa: E402  (rig puts the project on the path)
+from detector import Detector
+
+
+def run():
+    detector = Detector("trimlaw", whole=False)
+    detector.wake()
+
+    offsets = []
+    for code in range(32):
+        detector.set_trim(code)
+        if len(offsets) < 2:
+            offsets.append(detector.offset(span=0.04, steps=11))
+            continue
+        # warm start one step on from the last two codes, widened if the turn lies outside
+        predicted = 2 * offsets[-1] - offsets[-2]
+        try:
+            offsets.append(detector.offset(centre=predicted, span=0.003, steps=7))
+        except measure.MeasureError:
+            offsets.append(detector.offset(centre=predicted, span=0.02, steps=10))
+
+    law = measure.trim_law(offsets)
+    figure("range_mv", law["range"] * 1e3)
+    figure("step_max_mv", law["step_max"] * 1e3)
+    figure("lsb_mv", law["lsb"] * 1e3)
+    figure("code0_mv", offsets[0] * 1e3)
+    figure("code31_mv", offsets[-1] * 1e3)
+
+
+main(run)

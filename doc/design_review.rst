@@ -1,0 +1,168 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading it against the specification
+with the kit's models and the sky130_fd_sc_hd Liberty at hand. Each finding below has its
+failing case, how bad it was, the fix that the design carries, and the test or run of this
+project that covers it now. Runs are named as in runs/ and in the README. Where nothing covers
+a finding yet, the entry says so.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss, -20 C and 1.62 V the sum Vtn + abs(Vtp) reaches about 1.58 V, so standard
+       devices in the latch regenerate 2.5 to 5 times slower than at tt and the delay lands
+       at 735 to 1050 ps.
+     - high
+     - The cross-coupled pair of fd_latch is lvt. The input pair is standard VT, because the
+       lvt pair leaked too much while disabled (see the failures).
+     - delay row at ss_cold, run corners/delay. No short latch bench gives a regeneration time
+       constant yet.
+   * - R2
+     - A minimum nfet_01v8 unit switches about 0.42 fF. With 24 fF on XP and I/gm of 110 mV
+       the trim step is 3.8 mV against 2.2 mV.
+     - high
+     - The preamplifier input pair runs near weak inversion, where I/gm is about 40 mV.
+     - trim_step row, trimlaw bench at every corner.
+   * - R3
+     - Five bits give 15.5 steps a side. In strong inversion I/gm spreads 2 to 2.15 times over
+       the corners, so one side reaches only 14 to 16.5 mV at ss_cold.
+     - high
+     - Weak inversion to hold the spread near 1.5 times, and an MSB of 16 unit cells.
+     - trim_range and trim_step rows; run corners/trimlaw at the three corners. Both rows
+       are still missed (spread 1.82 times) and stand on the pending list.
+   * - R4
+     - With fixed Ct and Cb the fast ratio is 0.522 at every code, but the DC ratio is 0.600 at
+       code 0. A fast droop to 1.49 V leaves TAP 32 mV high for about 336 ns.
+     - high
+     - Cb bank switched by the threshold code, Cb = Ct (2/3 + k/30).
+     - threshold bench, fast-step error at codes 0, 1, 2, 4, 8 and 15 through the real decode,
+       judged in trip_error_mv.
+   * - R5
+     - At a TAP of 0.9 V standard tap gates are nearly off at ss_cold (about 0.5 MOhm), so the
+       tap time constant is about 2 us.
+     - medium
+     - lvt transmission gates. The plan put each PMOS well on its string node. The
+       divider as built puts the wells on VCORE and drives the PMOS gates from VCORE (see
+       the changes below).
+     - threshold bench at ss_cold (DC trips of all codes and fast steps).
+   * - R6
+     - The bench clock keeps running while disabled, and each flop on CLK draws about 14 uA at
+       ff, so the disabled current reaches 10 to 40 uA.
+     - high
+     - fd_ctrl flops are cleared while EN is low and run on a gated clock. CLKI is gated by
+       CLKEN at the first gate of fd_clkbuf.
+     - disabled_current row, run with the clock running.
+   * - R7
+     - A 300 mV tap overload needs VCORE outside its range with a fixed ratio.
+     - high
+     - The decide bench runs at code 0 (ratio 0.6) with one-cycle overloads to 1.00 V and
+       2.00 V, seen only by passives.
+     - decide bench, which prints the tap input it reached (tap_reached_mv, overload_mv).
+   * - R8
+     - TAP carries 4.2 pF and VREF 2 pF, so the same kickback charge moves them by 2.9 and
+       6.0 mV, a 3.1 mV differential error.
+     - medium
+     - REFI mirrors TAP through Rref and Cref.
+     - kickback bench, which reports TAP, REFI and their difference.
+   * - R9
+     - With the string floating while disabled, the deselected gates leak into TAP at about
+       28 mV/us, and waking at code 15 from 1.98 V takes about 1.9 us at ff_hot.
+     - medium
+     - Every tap is deselected and TAP is held at REFI while disabled.
+     - threshold bench: a wake-up from a steady disabled state at code 15, 5 mV below the trip,
+       at every corner; run corners/threshold at ff_hot.
+   * - R10
+     - From the Liberty at ss, the clock buffer into 40 fF and a NOR SR latch into a buffer
+       add up to a delay of 940 to 990 ps.
+     - high
+     - CLKI load of 20 fF or less, and an SR latch of set and reset drivers with a weak
+       keeper.
+     - delay row at ss_cold.
+   * - R11
+     - The larger clock driver and the flops on CLK bring the power to about 375 uW.
+     - high
+     - Smaller CLKI load and no flop toggling in steady operation.
+     - power row.
+   * - R12
+     - The logic's leakage is about 200 nA at 110 C, more than its share.
+     - medium
+     - Small fd_ctrl, total budget 0.7 uA.
+     - disabled_current row.
+   * - R13
+     - trimlaw as 32 cold bisections costs 8 minutes a corner, and the whole run nears 30
+       minutes.
+     - medium
+     - Warm-started searches inside one ngspice process, and each bench's CPU time listed.
+     - run ci-time in runs/.
+   * - R14
+     - Narrow res_high_po has heads of about 700 Ohm with their own spread, so the tap-ratio
+       sigma is 0.24 to 0.33% against 0.05%.
+     - low
+     - Segments 2.4 um wide.
+     - threshold row. No divider mismatch run is recorded yet.
+
+Second reading of the plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Disabled with VDD at 1.62 V and VCORE at 1.98 V at ff_hot, the deselected lvt tap
+       PMOS see 0.36 V of gate drive, and current flows from VCORE through the string and the
+       hold switch to VREF.
+     - high
+     - The enable switch is at the top of the string, and the tap gate drivers run from VCORE.
+     - project row disabled_current_low_vdd (disabled bench, second operating point).
+   * - C2
+     - Decisions started two cycles after enable, while the tap still settles with a time
+       constant of about 160 ns, so the first decisions see a fraction of the input.
+     - high
+     - fd_ctrl counts 512 cycles (1.02 us at 500 MHz) after DIVEN before CLKEN rises, and DROOP
+       stays low until then.
+     - project row wake_decisions (threshold bench, first eight decisions after enable at 5 mV
+       either side of the trip).
+   * - C3
+     - The plan assumed that a mismatch sample keeps its draw through alterparam and reset.
+       If reset drew again, the searches would meet a new comparator at every trial.
+     - none here
+     - The searches alter sources and never reset, and the offset bench repeats a point and
+       fails if it moves by more than 0.2 mV. With the headers that signoff writes, reset
+       keeps the draw in this ngspice.
+     - run mismatch-reset in runs/; offset bench.
+   * - C4
+     - If fd_ctrl and the Cb bank disagreed on bit order, codes 0 and 15 and every DC check
+       would still pass, and only the middle codes would trip late on fast droops.
+     - medium
+     - The threshold bench steps VCORE at codes 1, 2, 4 and 8 as well as 0 and 15 through
+       fd_ctrl's decode.
+     - threshold row (trip_error_mv includes the fast-step error).
+
+Changes after the review
+------------------------
+
+The divider moved away from the plan while it was built, and the change was read against
+the same cases. The enable switch sits at the top of the string instead of the bottom
+(pfet_01v8, 200 um by 0.25 um), so a disabled string drops to VSS instead of floating up to
+VCORE. The PMOS tap gates have their wells on VCORE, not on their string nodes, and their gate
+drivers run from VCORE, so no deselected gate sees drive while disabled. The bank bits are
+forced closed while DIVEN is low, and keepers hold the open bank plates at TAP. The latch input
+pair became standard VT for leakage. Cases R5, R9, C1 and the trim rows were run again after
+these changes. The runs are named above.

@@ -1,0 +1,20 @@
+* fd_preamp: clocked NMOS integrating preamplifier
+.subckt fd_preamp INP INN CLKI XP XN VDD VSS
+
+* input pair, 2.5 um2 each for matching, as wide as the kickback budget allows
+XM1 XP INP CS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XM2 XN INN CS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* tail switch, sized so the pair and not the switch sets the current
+XMT CS CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* precharge, sized to restore XP and XN inside the low phase at ss_cold
+XMPP XP CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPN XN CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* source precharge, clears what an overload leaves on CS
+XMPC CS CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+CwCS CS VSS 1f
+
+.ends fd_preamp

@@ -1,0 +1,74 @@
+// Control logic of the droop detector. EN passes through a two-flop synchronizer to become
+// DIVEN, which powers the divider and selects its tap (SEL) and capacitor bank (CB) from THR.
+// A counter then lets the tap settle for 512 cycles before CLKEN starts the comparator clock.
+// Every flop runs on the falling edge of a gated copy of CLK, which stops once CLKEN is high or
+// EN is low, so the outputs only change while CLK is low and no flop toggles in steady state.
+module fd_ctrl (
+    input  logic        CLK,
+    input  logic        EN,
+    input  logic [3:0]  THR,
+    output logic        DIVEN,
+    output logic        CLKEN,
+    output logic [15:0] SEL,
+    output logic [3:0]  CB
+);
+
+    // clock gate
+    // CLK must enter this gate and nothing else, so that a disabled block only leaks. CLKEN
+    // closes the gate while CLK is low. A CLKEN that arrives late only lets one more pulse
+    // through, which changes nothing because settle_done holds and CLKEN reloads a 1.
+    (* keep *) logic clock_run;
+    logic            logic_clock;
+
+    assign clock_run   = EN & ~CLKEN;
+    assign logic_clock = CLK & clock_run;
+
+    // enable synchronizer
+    logic enable_meta;
+
+    always_ff @(negedge logic_clock or negedge EN) begin
+        if (!EN) begin
+            enable_meta <= 1'b0;
+            DIVEN       <= 1'b0;
+        end else begin
+            enable_meta <= 1'b1;
+            DIVEN       <= enable_meta;
+        end
+    end
+
+    // tap settling counter
+    // A 10-bit LFSR steps once per cycle while DIVEN is high, and its state is decoded in two
+    // registered stages so that every path stays short at 500 MHz. SETTLE_STATE is the state
+    // 509 steps after reset, so CLKEN rises on the 512th falling edge after DIVEN.
+    localparam logic [9:0] SETTLE_STATE = 10'b10_0011_1110;
+
+    logic [9:0] settle_lfsr;
+    logic [2:0] settle_match;
+    logic       settle_done;
+
+    always_ff @(negedge logic_clock or negedge EN) begin
+        if (!EN) begin
+            settle_lfsr  <= '0;
+            settle_match <= '0;
+            settle_done  <= 1'b0;
+            CLKEN        <= 1'b0;
+        end else begin
+            settle_lfsr  <= {settle_lfsr[8:0], DIVEN & (settle_lfsr[9] ~^ settle_lfsr[6])};
+            settle_match <= {settle_lfsr[9:7] == SETTLE_STATE[9:7],
+                             settle_lfsr[6:4] == SETTLE_STATE[6:4],
+                             settle_lfsr[3:0] == SETTLE_STATE[3:0]};
+            settle_done  <= settle_done | (&settle_match);
+            CLKEN        <= settle_done;
+        end
+    end
+
+    // tap select and capacitor bank
+    always_comb begin
+        SEL = '0;
+        if (DIVEN)
+            SEL[THR] = 1'b1;
+    end
+
+    assign CB = DIVEN ? THR : 4'd0;
+
+endmodule
