@@ -145,6 +145,9 @@ class Rig:
         return measure.logic_levels(self.wave("time"), self.wave(name), np.atleast_1d(instants), self.vdd)
 
     def close(self):
+        """Frees the circuit and its vectors, so that the next deck loads into an empty ngspice."""
+        self.spice.command("destroy all")
+        self.spice.command("remcirc")
         self.log.close()
 
 

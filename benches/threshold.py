@@ -98,6 +98,7 @@ def run():
     dc_errors = trips - np.array([nominal_trip(code) for code in range(16)])
     if not np.all(np.diff(trips) > 0):
         raise BenchError("the trip points do not rise with the code")
+    front.rig.close()
 
     whole = Detector("threshold_whole", whole=True)
     whole.set_trim(trim_code)

@@ -3,7 +3,7 @@
 
 * input pair, standard VT so that it holds VDD off the latch while disabled (the
 * lvt pair leaked 3.5 uA each at ff_hot); 0.18 um long for an early trigger at
-* ss_cold and half the gate area of an lvt pair of the same matching
+* ss_cold, at about a third of the gate area of the lvt pair it replaces
 XMIP NP XP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XMIN NN XN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
