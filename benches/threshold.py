@@ -79,12 +79,9 @@ def step_errors(detector, ratios):
         before = dict(detector.samples)
         detector.sequence([nominal_trip(code) + STEP_ABOVE] * AFTER)
         after = detector.samples
-
-        drift = (before["tap"][-1] - before["tap"][0]) / (BEFORE - 1)
-        cycles = READ_EDGE + 1
-        tap_step = after["tap"][READ_EDGE] - (before["tap"][-1] + drift * cycles)
-        vcore_step = after["vcore"][READ_EDGE] - before["vcore"][-1]
-        errors.append(tap_step - ratios[code] * vcore_step)
+        errors.append(
+            measure.step_error(before["tap"], after["tap"], before["vcore"], after["vcore"], ratios[code], READ_EDGE)
+        )
     return np.array(errors)
 
 

@@ -1,11 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading it against the specification
-with the kit's models and the sky130_fd_sc_hd Liberty at hand. Each finding below has its
-failing case, how bad it was, the fix that the design carries, and the test or run of this
-project that covers it now. Runs are named as in runs/ and in the README. Where nothing covers
-a finding yet, the entry says so.
+The plan was reviewed before any circuit was drawn. Each finding below has its failing case,
+how bad it was, the fix that the design carries, and the test or run of this project that
+covers it now. Runs are the files in runs/, named as in the README. Where nothing covers a
+finding yet, the entry says so.
 
 Findings on the plan
 --------------------
@@ -26,7 +25,7 @@ Findings on the plan
      - high
      - The cross-coupled pair of fd_latch is lvt. The input pair is standard VT, because the
        lvt pair leaked too much while disabled (see the failures).
-     - delay row at ss_cold, run corners/delay. No short latch bench gives a regeneration time
+     - delay row at ss_cold, run corners. No short latch bench gives a regeneration time
        constant yet.
    * - R2
      - A minimum nfet_01v8 unit switches about 0.42 fF. With 24 fF on XP and I/gm of 110 mV
@@ -39,7 +38,7 @@ Findings on the plan
        the corners, so one side reaches only 14 to 16.5 mV at ss_cold.
      - high
      - Weak inversion to hold the spread near 1.5 times, and an MSB of 16 unit cells.
-     - trim_range and trim_step rows; run corners/trimlaw at the three corners. Both rows
+     - trim_range and trim_step rows; run corners. Both rows
        are still missed (spread 1.82 times) and stand on the pending list.
    * - R4
      - With fixed Ct and Cb the fast ratio is 0.522 at every code, but the DC ratio is 0.600 at
@@ -81,7 +80,7 @@ Findings on the plan
      - medium
      - Every tap is deselected and TAP is held at REFI while disabled.
      - threshold bench: a wake-up from a steady disabled state at code 15, 5 mV below the trip,
-       at every corner; run corners/threshold at ff_hot.
+       at every corner; run corners (ff_hot).
    * - R10
      - From the Liberty at ss, the clock buffer into 40 fF and a NOR SR latch into a buffer
        add up to a delay of 940 to 990 ps.
@@ -142,7 +141,7 @@ Second reading of the plan
    * - C3
      - The plan assumed that a mismatch sample keeps its draw through alterparam and reset.
        If reset drew again, the searches would meet a new comparator at every trial.
-     - none here
+     - none (did not hold)
      - The searches alter sources and never reset, and the offset bench repeats a point and
        fails if it moves by more than 0.2 mV. With the headers that signoff writes, reset
        keeps the draw in this ngspice.

@@ -144,3 +144,22 @@ def worst(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasureError("no finite values to take the worst of")
     return float(np.max(np.abs(values)))
+
+
+def step_error(tap_before, tap_after, vcore_before, vcore_after, ratio, read):
+    """Tap error `read` cycles after a VCORE step, against the DC ratio times the step.
+
+    The tap samples before the step may still drift from an earlier change; their slope is
+    carried on over the step and taken out."""
+    arrays = [np.asarray(values, dtype=float) for values in (tap_before, tap_after, vcore_before, vcore_after)]
+    tap_before, tap_after, vcore_before, vcore_after = arrays
+    if tap_before.size < 2 or vcore_before.size < 1 or tap_after.size != vcore_after.size:
+        raise MeasureError("a step error needs two samples before the step and equal samples after it")
+    if not 0 <= read < tap_after.size:
+        raise MeasureError(f"sample {read} after the step is not in the record")
+    if not all(np.all(np.isfinite(values)) for values in arrays) or not np.isfinite(ratio):
+        raise MeasureError("a step record holds a value that is not finite")
+    drift = (tap_before[-1] - tap_before[0]) / (tap_before.size - 1)
+    tap_step = tap_after[read] - (tap_before[-1] + drift * (read + 1))
+    vcore_step = vcore_after[read] - vcore_before[-1]
+    return float(tap_step - ratio * vcore_step)

@@ -146,3 +146,26 @@ def test_worst_in_both_orders(values):
 def test_worst_of_nothing_fails():
     with pytest.raises(measure.MeasureError):
         measure.worst([])
+
+
+# fast-step error
+
+def test_step_error_takes_out_the_drift_and_keeps_the_sign():
+    # tap drifts up 1 mV a cycle; VCORE falls 0.2 V and the tap falls 0.6 x 0.2 V plus 3 mV
+    tap_before = [0.900, 0.901, 0.902]
+    vcore_before = [1.98, 1.98, 1.98]
+    vcore_after = [1.78] * 4
+    tap_after = [0.902 + 0.001 * (k + 1) - 0.12 + 0.003 for k in range(4)]
+    assert measure.step_error(tap_before, tap_after, vcore_before, vcore_after, 0.6, 2) == pytest.approx(3e-3, abs=1e-9)
+    # a tap that fell too far gives the opposite sign
+    tap_low = [value - 0.006 for value in tap_after]
+    assert measure.step_error(tap_before, tap_low, vcore_before, vcore_after, 0.6, 2) == pytest.approx(-3e-3, abs=1e-9)
+
+
+def test_step_error_refuses_short_or_garbled_records():
+    with pytest.raises(measure.MeasureError):
+        measure.step_error([0.9], [0.8, 0.8], [1.98], [1.78, 1.78], 0.6, 0)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error([0.9, 0.9], [0.8, 0.8], [1.98], [1.78, 1.78], 0.6, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.step_error([0.9, 0.9], [0.8, np.nan], [1.98], [1.78, 1.78], 0.6, 1)
