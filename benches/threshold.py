@@ -1,8 +1,10 @@
-"""Trip points of the 16 threshold codes, trimmed, and the fast-step error through the real decode."""
+"""Trip points of the 16 threshold codes, trimmed, and the fast-step error through the real decode.
+
+The first decisions after enable are the wake bench's."""
 
 import numpy as np
 
-from rig import EN_RISE, READ_PHASE, BenchError, clock_edge, edge_after, figure, main
+from rig import BenchError, figure, main
 from model import measure  # noqa: E402  (rig puts the project on the path)
 from detector import Detector
 
@@ -15,9 +17,6 @@ BEFORE = 3
 AFTER = 4
 # the tap error is read at the third edge after the step, about 5 ns on
 READ_EDGE = 2
-# decisions checked after each wake-up, at this tap input either side of the trip
-WAKE_INPUT = 5e-3
-WAKE_DECISIONS = 8
 
 
 def nominal_trip(code):
@@ -36,35 +35,6 @@ def dc_trips(detector):
         trips.append(vcore)
         ratios.append(detector.ratio)
     return np.array(trips), np.array(ratios)
-
-
-def first_decisions(detector, count):
-    """Wake-up time and the first `count` decisions after enable, read from the waveforms.
-    DROOP must stay low until the comparator clock starts."""
-    time = detector.rig.wave("time")
-    clki = detector.rig.wave(detector.clki)
-    start = measure.crossing(time, clki, 0.5 * detector.vdd, EN_RISE, +1)
-    first = edge_after(start - 0.3e-9)
-    early = detector.rig.levels("dout", np.arange(EN_RISE, start, 0.1e-9))
-    decisions = detector.rig.levels("dout", clock_edge(np.arange(first, first + count)) + READ_PHASE)
-    return start - EN_RISE, bool(np.any(early)), decisions
-
-
-def wake_checks(detector, trips, ratios):
-    """First decisions after enable, each from a fresh start with EN low, which stands for a long
-    disable: code 15 just below its trip, then code 0 just above it, where the steps begin."""
-    wrong, times = 0, []
-    for code, sign in ((15, -1), (0, +1)):
-        detector.set_threshold(code)
-        vcore = trips[code] + sign * WAKE_INPUT / ratios[code]
-        detector.set_vcore(vcore)
-        detector.restart()
-        detector.wake()
-        detector.sequence([vcore] * WAKE_DECISIONS)
-        wake_time, early, decisions = first_decisions(detector, WAKE_DECISIONS)
-        wrong += int(early) + measure.wrong_decisions([sign < 0] * WAKE_DECISIONS, decisions)
-        times.append(wake_time)
-    return wrong, max(times)
 
 
 def step_errors(detector, ratios):
@@ -99,7 +69,9 @@ def run():
 
     whole = Detector("threshold_whole", whole=True)
     whole.set_trim(trim_code)
-    wake_errors, wake_time = wake_checks(whole, trips, ratios)
+    whole.set_threshold(STEP_CODES[0])
+    whole.set_vcore(STEP_FROM)
+    whole.wake()
     tap_errors = step_errors(whole, ratios)
     step_codes = np.array(STEP_CODES)
     fast_errors = dc_errors[step_codes] - tap_errors / ratios[step_codes]
@@ -112,8 +84,6 @@ def run():
     figure("code0_trip_v", trips[0])
     figure("code15_trip_v", trips[15])
     figure("trim_code", trim_code)
-    figure("wake_errors", wake_errors)
-    figure("wake_ns", wake_time * 1e9)
 
 
 main(run)

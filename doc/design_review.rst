@@ -79,8 +79,9 @@ Findings on the plan
        28 mV/us, and waking at code 15 from 1.98 V takes about 1.9 us at ff_hot.
      - medium
      - Every tap is deselected and TAP is held at REFI while disabled.
-     - threshold bench: a wake-up from a steady disabled state at code 15, 5 mV below the trip,
-       at every corner; run corners (ff_hot).
+     - wake bench: a wake-up from a steady disabled state at code 15, 5 mV below the trip
+       (and at code 0, 5 mV above it), at every corner; its wake-up time at ff_hot is in run
+       corners.
    * - R10
      - From the Liberty at ss, the clock buffer into 40 fF and a NOR SR latch into a buffer
        add up to a delay of 940 to 990 ps.
@@ -103,7 +104,10 @@ Findings on the plan
        minutes.
      - medium
      - Warm-started searches inside one ngspice process, and each bench's CPU time listed.
-     - run ci-time in runs/.
+     - run ci-time in runs/. The 512-cycle wake-up that answers C2 made the benches that
+       simulate the whole detector far dearer than the plan's per-run CPU; a longer step that
+       would have saved time broke decisions (run max-step), so the wake-up checks run as a
+       bench of their own, in parallel.
    * - R14
      - Narrow res_high_po has heads of about 700 Ohm with their own spread, so the tap-ratio
        sigma is 0.24 to 0.33% against 0.05%.
@@ -136,8 +140,8 @@ Second reading of the plan
      - high
      - fd_ctrl counts 512 cycles (1.02 us at 500 MHz) after DIVEN before CLKEN rises, and DROOP
        stays low until then.
-     - project row wake_decisions (threshold bench, first eight decisions after enable at 5 mV
-       either side of the trip).
+     - project row wake_decisions (wake bench, first eight decisions after enable at 5 mV
+       from the trip, below it at code 15 and above it at code 0).
    * - C3
      - The plan assumed that a mismatch sample keeps its draw through alterparam and reset.
        If reset drew again, the searches would meet a new comparator at every trial.

@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each note gives what failed, the cause and the fix. Figures are schematic and name the run
-that showed them; runs/ holds the records.
+Each note gives what failed, the cause and the fix. Every figure is schematic, read from a
+`signoff sim` run of the design as it then stood. Where a note names the bench and corner, the
+run is recorded in runs/ (latch-input-pair or corners); figures without a named bench came from
+runs made while the block was being built, which were not kept.
 
 Divider leaked while disabled
 -----------------------------
@@ -53,16 +55,22 @@ the pair has no gate drive, but at ff_hot, 110 C the lvt device still passed 3.5
 latch, which its reset pair sinks to VSS. The disabled bench read 8.69 uA against 1 uA. The
 input pair is now pfet_01v8, 6 um by 0.18 um, which leaks picoamperes at 0.25 um and tens of
 nanoamperes at 0.18 um. The trim drivers had the same fault in their PMOS (137 nA/um at
-0.15 um) and are 0.25 um long now. The disabled current is 0.107 uA at ff_hot.
+0.15 um) and are 0.25 um long now. The disabled bench at ff_hot now reads 0.123 uA (run corners).
 
-Trim window lost at the corners
--------------------------------
-The standard-VT latch input pair has less gate capacitance on XP and XN than the lvt pair, so
-the trim step grew. The trim LSB now spreads 1.82 times from ss_cold (1.23 mV) to ff_hot
-(2.24 mV), more than the 1.5 times the window allows. The range at ss_cold is 17.8 mV against
-18 mV and the largest step at ff_hot is 2.42 mV against 2.2 mV. Both rows stay on the pending
-list. The input pair must move deeper into weak inversion, or the capacitance on XP and XN must
-track I/gm, before the window closes.
+Trim window too narrow at the corners
+------------------------------------
+The trimlaw bench at ss_cold and ff_hot (run corners) finds the trim LSB at 1.23 mV at ss_cold
+and 2.24 mV at ff_hot, a spread of 1.82 times against about 1.5 times that the window allows.
+The range on the weaker side is 17.79 mV at ss_cold against at least 18 mV, and the largest
+step is 2.42 mV at ff_hot against at most 2.2 mV. The offset of the nominal circuit also
+shortens one side: code 0 moves the trip by +20.29 mV and code 31 by -17.79 mV at ss_cold, so
+the untrimmed circuit carries about +1.25 mV of systematic offset there (about +2.5 mV at
+ff_hot, from +37.18 mV and -32.13 mV). A likely cause, not yet isolated by a run, is the kickback:
+at code 0 Ct and Cb put 3.67 pF on TAP, less than the 4.18 pF of Cref on REFI, so the same charge
+moves TAP more than REFI, and the kickback bench reads more on TAP than on REFI at every
+corner (run corners). Both rows stay on the pending list as first attempts. The remedies still open
+are a preamplifier pair deeper in weak inversion, so that I/gm spreads less, and less kickback
+charge from the common-source node.
 
 Bench ran out of memory
 -----------------------
@@ -70,3 +78,15 @@ The threshold bench restarts the transient once for every code. Starting a new t
 one that had been stopped with `stop when` made the ngspice process grow to about 14 GB, and
 the run was killed. The rig now resets the circuit before a new transient, which keeps it near
 0.4 GB, and sets its sources again, because reset drops every alter.
+
+Threshold bench timed out at the corners
+----------------------------------------
+The threshold bench woke the whole detector twice, and each wake-up runs the 512 cycles of the
+settling count before the first decision. With the transient step capped at 50 ps the bench
+had not finished after 20 minutes at ss_cold and at ff_hot (schematic runs of the threshold
+bench while eight runs shared the machine), and the decide bench took 18 minutes. A 200 ps cap
+ran a wake-up 1.6 times faster, but then the decide bench made 8 wrong decisions at tt and the
+wake-up check 5 (run max-step): the longer steps let the integration error reach the size of
+the few millivolts that the comparator resolves. The cap stayed at 50 ps. The wake-up checks
+moved into a wake bench that runs once for each of its two codes, the threshold bench wakes the
+detector once, and the benches that simulate the whole detector may run for 30 minutes.

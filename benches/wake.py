@@ -1,0 +1,84 @@
+"""First decisions after enable from a steady disabled state, at one threshold code.
+
+The code comes from the row's sweep (SIGNOFF_WAKE_CODE): code 15 wakes with the tap 5 mV below
+its trimmed trip, so every decision is a droop, and code 0 with the tap 5 mV above it, so none
+is. The run starts with EN low, which stands for a long disable: TAP held at REFI, the string
+off and every flop cleared."""
+
+import os
+
+import numpy as np
+
+from rig import EN_RISE, READ_PHASE, BenchError, clock_edge, edge_after, figure, main
+from model import measure  # noqa: E402  (rig puts the project on the path)
+from detector import Detector
+
+# the side of the trip that each code wakes on: -1 below (droop), +1 above
+SIDES = {0: +1, 15: -1}
+INPUT = 5e-3
+DECISIONS = 8
+
+
+def wake_code():
+    text = os.environ.get("SIGNOFF_WAKE_CODE", "")
+    try:
+        code = int(float(text))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_WAKE_CODE is {text!r}: run this bench through signoff") from None
+    if code not in SIDES:
+        raise BenchError(f"the wake bench runs at codes {sorted(SIDES)}, not {code}")
+    return code
+
+
+def trimmed_trip(code):
+    """Trim code, and the tap input, VCORE and tap ratio at the trip of `code`, on the front."""
+    front = Detector("wake_front", whole=False)
+    front.set_threshold(code)
+    front.set_vcore(1.50 + 0.03 * code)
+    front.wake()
+    trim, _ = front.trim_search()
+    tap_input, vcore = front.turn(span=0.015, steps=9)
+    ratio = front.ratio
+    front.rig.close()
+    return trim, tap_input, vcore, ratio
+
+
+def first_decisions(detector, count):
+    """Wake-up time, whether DROOP rose before the comparator clock started, the first `count`
+    decision edges and the decisions that followed them, read from the waveforms."""
+    time = detector.rig.wave("time")
+    clki = detector.rig.wave(detector.clki)
+    start = measure.crossing(time, clki, 0.5 * detector.vdd, EN_RISE, +1)
+    first = edge_after(start - 0.3e-9)
+    early = detector.rig.levels("dout", np.arange(EN_RISE, start, 0.1e-9))
+    edges = clock_edge(np.arange(first, first + count))
+    decisions = detector.rig.levels("dout", edges + READ_PHASE)
+    return start - EN_RISE, bool(np.any(early)), edges, decisions
+
+
+def run():
+    code = wake_code()
+    side = SIDES[code]
+    trim, trip_input, trip_vcore, ratio = trimmed_trip(code)
+
+    whole = Detector("wake", whole=True)
+    whole.set_trim(trim)
+    whole.set_threshold(code)
+    vcore = trip_vcore + side * INPUT / ratio
+    whole.set_vcore(vcore)
+    whole.wake()
+    whole.sequence([vcore] * DECISIONS)
+
+    wake_time, early, edges, decisions = first_decisions(whole, DECISIONS)
+    wrong = int(early) + measure.wrong_decisions([side < 0] * DECISIONS, decisions)
+    inputs = whole.rig.at(whole.tap, edges) - whole.rig.at(whole.refi, edges)
+    reached = np.min(side * (inputs - trip_input))
+
+    figure("wake_errors", wrong)
+    figure("wake_ns", wake_time * 1e9)
+    figure("first_input_mv", reached * 1e3)
+    figure("wake_code", code)
+    figure("trim_code", trim)
+
+
+main(run)

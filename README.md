@@ -93,3 +93,4 @@ A single bench at one corner runs with `signoff sim signoff/droop.toml BENCH --c
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
 | doc/ | design review table and failure notes |
 | runs/ | results of runs made outside CI |
+| tools/ | run_times.py, which samples the CPU and wall time of each simulation run during a sign-off |
