@@ -45,16 +45,41 @@ preamplifier outputs start regeneration and, while they are high, hold the latch
 
 After EN rises, fd_ctrl synchronizes it, powers the divider (DIVEN), selects the tap and the Cb
 bank, and then counts 512 cycles before it starts the comparator clock, so the tap has settled
-when the first decision is made. The wake-up time is therefore about 1.03 us at 500 MHz, and
-DROOP stays low until then. The logic's own clock stops once the comparator clock runs, so no
+when the first decision is made. The wake-up time is therefore 1027.6 ns at 500 MHz (schematic,
+wake bench, CI run named under Results), and DROOP stays low until then. The logic's own clock stops once the comparator clock runs, so no
 flop toggles in steady operation, and none toggles while disabled.
 
 ## Results
 
-Every figure below is schematic, from the run named in the last column. The runs are recorded
-in runs/. Limits are the specification's.
+Every figure below is schematic: the blocks simulated from their SPICE subcircuits with junction
+areas and estimated wire loads, no layout. All come from one run, CI_RUN. Limits are the
+specification's; the last two rows are the project's own. Each corner shows the worst value that
+the run printed there; "-" is a corner that the row does not name.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Verdict |
+|---|---|---|---|---|---|
+| function_tt: wrong decisions, whole detector, trimmed, +-5 mV with 300 mV overloads | at most 0 | 0 | - | - | met |
+| decisions: the same at every corner | at most 0 | 0 | 0 | 0 | met |
+| threshold: worst trip error of the 16 codes, DC and fast step, at VCORE (mV) | at most 15 | 1.65 | 1.38 | 2.50 | met |
+| delay: clock edge to DROOP into a buffer, 5 mV at the tap (ps) | at most 800 | 482.6 | 671.2 | 379.8 | met |
+| delay_stretch (stretch, gates nothing) (ps) | at most 500 | 482.6 | 671.2 | 379.8 | missed at ss_cold |
+| offset_sigma: offset before trim, sigma of 30 samples (mV) | at most 6 | 3.52 | - | - | met |
+| residual_offset: offset after the trim search, worst of 10 samples (mV) | at most 2 | 0.79 | 0.62 | 0.90 | met |
+| trim_range: weaker side of the trim range (mV) | at least 18 | 26.88 | 17.79 | 32.13 | missed at ss_cold, pending |
+| trim_step: largest step between adjacent trim codes (mV) | at most 2.2 | 1.96 | 1.38 | 2.42 | missed at ff_hot, pending |
+| kickback: peak disturbance at TAP (mV) | at most 5 | 3.88 | 2.97 | 5.12 | missed at ff_hot, pending |
+| power at 500 MS/s (uW) | at most 360 | 263.1 | - | - | met |
+| disabled_current, clock running (uA) | at most 1 | - | - | 0.123 | met |
+| noise_stretch: input-referred noise (stretch) (mV) | at most 0.8 | 0.54 | 0.46 | 0.63 | met |
+| model_delay: regeneration model against transistors (%) | at most 15 | not built | | | pending |
+| logic_bench, logic_setup, logic_hold, logic_route | as specified | not built | | | pending |
+| wake_decisions: wrong or early among the first eight decisions after enable, codes 0 and 15 | at most 0 | 0 | 0 | 0 | met |
+| disabled_current_low_vdd: VDD 1.62 V, VCORE 1.98 V (uA) | at most 1 | - | - | 0.090 | met |
+
+The wake-up time from EN to the first comparator clock is 1027.6 ns at every corner (schematic,
+wake bench, wake_ns in the same run). Runs of single benches at the corners, with the lines
+that they printed, are in runs/ (corners, max-step, latch-input-pair, mismatch-reset), and the
+CPU and wall time of each bench in the CI run in runs/ci-time.
 
 Rows that are missed or not built yet are listed in signoff/pending with their reason, and CI
 prints that list.
