@@ -104,10 +104,11 @@ Findings on the plan
        minutes.
      - medium
      - Warm-started searches inside one ngspice process, and each bench's CPU time listed.
-     - run ci-time in runs/. The 512-cycle wake-up that answers C2 made the benches that
-       simulate the whole detector far dearer than the plan's per-run CPU; a longer step that
-       would have saved time broke decisions (run max-step), so the wake-up checks run as a
-       bench of their own, in parallel.
+     - run ci-time in runs/, which lists each bench's CPU and wall time in CI. Still missed:
+       the whole run took 57 minutes against 30, because the 512-cycle wake-up that answers
+       C2 made the benches that simulate the whole detector far dearer than the plan's per-run
+       CPU; a longer step that would have saved time broke decisions (run max-step). The miss
+       stands on the pending list (ci_time).
    * - R14
      - Narrow res_high_po has heads of about 700 Ohm with their own spread, so the tap-ratio
        sigma is 0.24 to 0.33% against 0.05%.

@@ -46,13 +46,14 @@ preamplifier outputs start regeneration and, while they are high, hold the latch
 After EN rises, fd_ctrl synchronizes it, powers the divider (DIVEN), selects the tap and the Cb
 bank, and then counts 512 cycles before it starts the comparator clock, so the tap has settled
 when the first decision is made. The wake-up time is therefore 1027.6 ns at 500 MHz (schematic,
-wake bench, CI run named under Results), and DROOP stays low until then. The logic's own clock stops once the comparator clock runs, so no
+wake bench, in the CI run named under Results), and DROOP stays low until then. The logic's own clock stops once the comparator clock runs, so no
 flop toggles in steady operation, and none toggles while disabled.
 
 ## Results
 
 Every figure below is schematic: the blocks simulated from their SPICE subcircuits with junction
-areas and estimated wire loads, no layout. All come from one run, CI_RUN. Limits are the
+areas and estimated wire loads, no layout. All come from one run: `.ci/run` on a clean clone of
+commit ecf3aaa on 2026-12-25, which ended SIGNOFF OPEN (run ci-time). Limits are the
 specification's; the last two rows are the project's own. Each corner shows the worst value that
 the run printed there; "-" is a corner that the row does not name.
 

@@ -32,9 +32,8 @@ the threshold bench, which then still held the wake-up checks), with
 | threshold tt | trip_error_mv=1.6475, wake_errors=5, wake_ns=1027.6; wake_decisions missed |
 | threshold ss_cold | trip_error_mv=1.3374, wake_errors=0, wake_ns=1027.6 |
 
-With the 50 ps cap the decide bench had made no wrong decision at ss_cold and ff_hot (run
-corners), and at tt the decide bench and the wake-up check had made none in the runs of the
-first cut, which were not kept. The four decisions of the wake-up table above were all far from
+With the 50 ps cap the decide bench made no wrong decision at tt, ss_cold and ff_hot, and the
+wake bench none at any corner (run corners, and the CI run named in the README). The four decisions of the wake-up table above were all far from
 the trip (trim code 0), so they could not show the fault. The likely cause, not isolated by a
 run, is that near the trip the comparator resolves a few millivolts on nodes that swing by a
 volt, and a long step lets the integration error reach the size of that differential.
