@@ -55,22 +55,23 @@ the pair has no gate drive, but at ff_hot, 110 C the lvt device still passed 3.5
 latch, which its reset pair sinks to VSS. The disabled bench read 8.69 uA against 1 uA. The
 input pair is now pfet_01v8, 6 um by 0.18 um, which leaks picoamperes at 0.25 um and tens of
 nanoamperes at 0.18 um. The trim drivers had the same fault in their PMOS (137 nA/um at
-0.15 um) and are 0.25 um long now. The disabled bench at ff_hot now reads 0.123 uA (run corners).
+0.15 um) and are 0.25 um long now. The disabled bench at ff_hot now reads 0.123 uA (run
+corners).
 
 Trim window too narrow at the corners
-------------------------------------
+-------------------------------------
 The trimlaw bench at ss_cold and ff_hot (run corners) finds the trim LSB at 1.23 mV at ss_cold
 and 2.24 mV at ff_hot, a spread of 1.82 times against about 1.5 times that the window allows.
 The range on the weaker side is 17.79 mV at ss_cold against at least 18 mV, and the largest
 step is 2.42 mV at ff_hot against at most 2.2 mV. The offset of the nominal circuit also
 shortens one side: code 0 moves the trip by +20.29 mV and code 31 by -17.79 mV at ss_cold, so
 the untrimmed circuit carries about +1.25 mV of systematic offset there (about +2.5 mV at
-ff_hot, from +37.18 mV and -32.13 mV). A likely cause, not yet isolated by a run, is the kickback:
-at code 0 Ct and Cb put 3.67 pF on TAP, less than the 4.18 pF of Cref on REFI, so the same charge
-moves TAP more than REFI, and the kickback bench reads more on TAP than on REFI at every
-corner (run corners). Both rows stay on the pending list as first attempts. The remedies still open
-are a preamplifier pair deeper in weak inversion, so that I/gm spreads less, and less kickback
-charge from the common-source node.
+ff_hot, from +37.18 mV and -32.13 mV). A likely cause, not yet isolated by a run, is the
+kickback: at code 0 Ct and Cb put 3.67 pF on TAP, less than the 4.18 pF of Cref on REFI, so
+the same charge moves TAP more than REFI, and the kickback bench reads more on TAP than on
+REFI at every corner (run corners). Both rows stay on the pending list as first attempts. The
+remedies still open are a preamplifier pair deeper in weak inversion, so that I/gm spreads
+less, and less kickback charge from the common-source node.
 
 Bench ran out of memory
 -----------------------
@@ -86,7 +87,8 @@ settling count before the first decision. With the transient step capped at 50 p
 had not finished after 20 minutes at ss_cold and at ff_hot (schematic runs of the threshold
 bench while eight runs shared the machine), and the decide bench took 18 minutes. A 200 ps cap
 ran a wake-up 1.6 times faster, but then the decide bench made 8 wrong decisions at tt and the
-wake-up check 5 (run max-step): the longer steps let the integration error reach the size of
-the few millivolts that the comparator resolves. The cap stayed at 50 ps. The wake-up checks
+wake-up check 5 (run max-step). The likely cause, not isolated by a run, is that the longer
+steps let the integration error reach the size of the few millivolts that the comparator
+resolves. The cap stayed at 50 ps. The wake-up checks
 moved into a wake bench that runs once for each of its two codes, the threshold bench wakes the
 detector once, and the benches that simulate the whole detector may run for 30 minutes.

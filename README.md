@@ -46,8 +46,9 @@ preamplifier outputs start regeneration and, while they are high, hold the latch
 After EN rises, fd_ctrl synchronizes it, powers the divider (DIVEN), selects the tap and the Cb
 bank, and then counts 512 cycles before it starts the comparator clock, so the tap has settled
 when the first decision is made. The wake-up time is therefore 1027.6 ns at 500 MHz (schematic,
-wake bench, in the CI run named under Results), and DROOP stays low until then. The logic's own clock stops once the comparator clock runs, so no
-flop toggles in steady operation, and none toggles while disabled.
+wake bench, in the CI run named under Results), and DROOP stays low until then. The logic's own
+clock stops once the comparator clock runs, so no flop toggles in steady operation, and none
+toggles while disabled.
 
 ## Results
 

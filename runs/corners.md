@@ -156,7 +156,9 @@ row residual_offset, met on the schematic: 0.902895 mV (at most 2) at ff_hot sam
     signoff sim signoff/droop.toml decide --corner ss_cold -j 1 --out FOLDER
 
 Wall 18:46.18, user CPU 1120.48 s. The `--corner` option puts every row of the bench at this
-corner, function_tt too.
+corner, function_tt too. The log files of this run and of decide at ff_hot were overwritten by
+a later trial (run max-step), so their lines below were copied from the terminal output of the
+same session.
 
 ```
 decide ss_cold: wrong_decisions=0, decisions=36, tap_reached_mv=1.9869, overload_mv=297.06, trim_code=16, residual_mv=0.033948
