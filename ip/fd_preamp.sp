@@ -13,7 +13,12 @@ XMPP XP CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XMPN XN CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * source precharge, clears what an overload leaves on CS
-XMPC CS CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CS is precharged through an NMOS diode, to about VDD - Vtn at the end of the low phase
+* (0.55 V at ss_cold, 1.03 V at ff_hot). That still holds the pair off while XP and XN
+* precharge, and the smaller fall of CS at the edge kicks TAP and REFI less than a
+* precharge to VDD did (5.15 mV at ff_hot before).
+XMPC PCS CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPF PCS PCS CS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 CwCS CS VSS 1f
 
