@@ -60,18 +60,34 @@ corners).
 
 Trim window too narrow at the corners
 -------------------------------------
-The trimlaw bench at ss_cold and ff_hot (run corners) finds the trim LSB at 1.23 mV at ss_cold
-and 2.24 mV at ff_hot, a spread of 1.82 times against about 1.5 times that the window allows.
-The range on the weaker side is 17.79 mV at ss_cold against at least 18 mV, and the largest
-step is 2.42 mV at ff_hot against at most 2.2 mV. The offset of the nominal circuit also
-shortens one side: code 0 moves the trip by +20.29 mV and code 31 by -17.79 mV at ss_cold, so
-the untrimmed circuit carries about +1.25 mV of systematic offset there (about +2.5 mV at
-ff_hot, from +37.18 mV and -32.13 mV). A likely cause, not yet isolated by a run, is the
-kickback: at code 0 Ct and Cb put 3.67 pF on TAP, less than the 4.18 pF of Cref on REFI, so
-the same charge moves TAP more than REFI, and the kickback bench reads more on TAP than on
-REFI at every corner (run corners). Both rows stay on the pending list as first attempts. The
-remedies still open are a preamplifier pair deeper in weak inversion, so that I/gm spreads
-less, and less kickback charge from the common-source node.
+The trimlaw bench at ss_cold and ff_hot (run corners) found the trim LSB at 1.23 mV at ss_cold
+and 2.24 mV at ff_hot, a spread of 1.82 times. The range on the weaker side was 17.79 mV at
+ss_cold against at least 18 mV, and the largest step 2.42 mV at ff_hot against at most 2.2 mV.
+Exchanging INP and INN showed that the law's offset from centre (about 1.25 mV at ss_cold and
+2.5 mV at ff_hot) comes from the input network, not the core: the kick reaches TAP and REFI
+unequally, mostly because Ct takes its charge through the VCORE source, and at the ends of
+the law the higher input common mode makes the steps larger on the positive side. The pair
+runs in strong inversion, with I/gm of 101 mV at ss_cold and 189 mV at ff_hot, so the step
+spreads with VT. The source precharge now goes through an NMOS diode (below), two centring
+units move the law by one LSB, and the trim units are nfet_01v8_lvt, whose step spreads 1.68
+times. The range is 19.29 mV at ss_cold. The largest step is 2.37 mV at ff_hot and stays
+missed; runs core-sizing gives the three attempts and the analysis.
+
+Source precharge kicked the tap
+-------------------------------
+The kickback bench read 5.12 mV at TAP at ff_hot against at most 5 mV. CS was precharged to
+VDD and fell about 1.9 V within 50 ps of each clock edge, coupling through the input pair
+onto TAP and REFI. With CS precharged through a PMOS switch and an NMOS diode (0.42 um by
+0.5 um) it starts at 0.55 V at ss_cold and 1.01 V at ff_hot, still above the pair's cut-off,
+and the kick is 4.35 mV at ff_hot (run core-sizing). A lower precharge level did not change
+the memory of about 1 mV that an overload leaves.
+
+Tail cut-off stalled the latch at ss_cold
+-----------------------------------------
+A trial to stop the discharge after the decision put two NMOS gated by XP and XN in series
+with the tail. It cut the kick at ff_hot to 3.25 mV, but at ss_cold the two devices starved
+the tail before XP and XN reached the latch threshold, and the delay bench made a wrong
+decision at 5 mV. The trial was dropped.
 
 Bench ran out of memory
 -----------------------
