@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: run test netlist build-netlist signoff clean
+.PHONY: run test netlist build-netlist signoff crossings clean
 
 # whole detector at tt on a short droop record
 run:
@@ -25,6 +25,12 @@ netlist: build/fd_ctrl.sp
 
 signoff:
 	signoff run signoff/droop.toml
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI;
+# runs/crossings.md records what it printed
+JOBS ?= $(shell nproc)
+crossings:
+	signoff sim benches/crossings.toml divider latch kickback delay trim disabled -j $(JOBS) --out build/crossings
 
 clean:
 	rm -rf build
