@@ -6,9 +6,5 @@ XTRIM XP XN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS fd_trim
 XLAT XP XN QP QN VDD VSS fd_latch
 
 * wiring estimates
-CwXP XP VSS 2f
-CwXN XN VSS 2f
-CwQP QP VSS 1f
-CwQN QN VSS 1f
 
 .ends fd_core

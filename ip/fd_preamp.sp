@@ -15,6 +15,4 @@ XMPN XN CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * source precharge, clears what an overload leaves on CS
 XMPC CS CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-CwCS CS VSS 1f
-
 .ends fd_preamp
