@@ -1,9 +1,10 @@
 # Fogbank-Droop
 
 PYTHON ?= python3
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
 
-.PHONY: run test netlist build-netlist signoff clean
+.PHONY: run test netlist build-netlist layout signoff clean
 
 # whole detector at tt on a short droop record
 run:
@@ -22,6 +23,17 @@ build-netlist: build/fd_ctrl.sp
 
 netlist: build/fd_ctrl.sp
 	cp build/fd_ctrl.sp ip/fd_ctrl.sp
+
+# fd_core drawn by Magic from the kit's device generators; signoff/core.toml reads the GDS.
+# Magic goes on reading its input after a failed script, so it reads /dev/null and the GDS is checked.
+build/layout/fd_core.gds: layout/fd_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/fd_core.tcl fd_core.gds \
+		< /dev/null > magic.log 2>&1
+	@grep -q "^fd_core " build/layout/magic.log && test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+layout: build/layout/fd_core.gds
 
 signoff:
 	signoff run signoff/droop.toml
