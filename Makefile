@@ -1,10 +1,11 @@
 # Fogbank-Droop
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
 
-.PHONY: run test netlist build-netlist layout signoff clean
+.PHONY: run test netlist build-netlist layout layout-png signoff clean
 
 # whole detector at tt on a short droop record
 run:
@@ -34,6 +35,11 @@ build/layout/fd_core.gds: layout/fd_core.tcl
 	@grep -q "^fd_core " build/layout/magic.log && test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
 layout: build/layout/fd_core.gds
+
+doc/fd_core_layout.png: build/layout/fd_core.gds tools/layout_png.py
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/fd_core.gds $@
+
+layout-png: doc/fd_core_layout.png
 
 signoff:
 	signoff run signoff/droop.toml
