@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each note gives what failed, the cause and the fix. Every figure is schematic, read from a
-`signoff sim` run of the design as it then stood. Where a note names the bench and corner, the
+`signoff sim` run of the design as it then stood, except where a note says extracted. Where a note names the bench and corner, the
 run is recorded in runs/ (latch-input-pair or corners); figures without a named bench came from
 runs made while the block was being built, which were not kept.
 
@@ -92,3 +92,19 @@ steps let the integration error reach the size of the few millivolts that the co
 resolves. The cap stayed at 50 ps. The wake-up checks
 moved into a wake bench that runs once for each of its two codes, the threshold bench wakes the
 detector once, and the benches that simulate the whole detector may run for 30 minutes.
+
+Dummy trim unit loaded XP twice
+-------------------------------
+The first drawing of fd_core filled the spare place of the trim array with a unit whose gate,
+source and drain were all on XP, which LVS drops as a dummy. In Magic's netlist that unit's
+source took the whole n-diffusion of XP (3.14 um2) on top of what the input drains carried
+themselves, so the simulated XP had twice its junction area. The spare place is now empty.
+
+Input drains drawn as end strips
+--------------------------------
+In the first drawing each row of the input quad held one finger of each device, so every drain
+was an end strip of its own and XP carried 2.9 um2 of drain against the 1.45 um2 of the
+schematic's two-finger device. Each device is now drawn as four fingers of 2.5 um, two in each
+row sharing one drain. Setting only these two areas to their true values in the first drawing's
+netlist cut its decision time at tt from 454.7 ps to 421.4 ps (extracted, core bench at tt, runs
+not kept). The present drawing takes 429.4 ps (run core-layout).

@@ -95,6 +95,35 @@ each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off
 SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of
 this first cut.
 
+## Drawn core
+
+fd_core is drawn by layout/fd_core.tcl, a Magic script that places the kit's device generators
+and wires them. The XN side is the mirror image of the XP side about the vertical axis, each side
+holding its trim array and drivers, its half of the latch and its precharge device. The input
+pair sits in the middle as a cross-coupled quad: each device has two fingers in each row sharing
+one drain, the rows are swapped between the devices, and dummies close both ends of each row.
+The drains cross between the rows, XP on metal2 and XN on metal1. The clock reaches the tail
+from above, on the axis, 3.3 um from the nearest input gate contact. A substrate ring surrounds
+the NMOS and a well ring the PMOS.
+
+![fd_core layout](doc/fd_core_layout.png)
+
+signoff/core.toml checks the drawing on its own: DRC in the kit's KLayout deck and in Magic's
+full rules, LVS, extraction, and the core's decision time at 5 mV on the extracted netlist
+(benches/core.sp). Its last run is recorded in runs/core-layout, which ended SIGNOFF OPEN:
+
+| Check or figure | Result |
+|---|---|
+| DRC, KLayout and Magic | no violation |
+| LVS | 98 devices and 12 ports match |
+| size | 26.53 um by 21.37 um (566.95 um2) |
+| wiring on XP and on XN | 13.1 fF each (extracted) |
+| core_decision, CLKI to QP or QN, at most 430 ps | tt 429.4, ss_cold 589.8, ff_hot 333.1 ps (extracted) |
+
+The decision time misses its row at ss_cold, where the schematic takes 406.2 ps; the row is on
+the pending list. The whole-detector benches of signoff/droop.toml still simulate the schematic
+of fd_core.
+
 ## Use
 
 | Command | Does |
@@ -102,7 +131,10 @@ this first cut.
 | `make run` | the whole detector at tt on a short droop record; prints when DROOP asserted and writes build/demo.png |
 | `make test` | the pytest cases of the measurement code, the bench rig and the netlist writer |
 | `make netlist` | synthesizes rtl/fd_ctrl.sv and writes the gate netlist ip/fd_ctrl.sp |
+| `make layout` | draws fd_core into build/layout/fd_core.gds |
+| `make layout-png` | renders doc/fd_core_layout.png from that GDS |
 | `make signoff` | the whole sign-off |
+| `signoff run signoff/core.toml` | DRC, LVS, extraction and the decision time of the drawn core, after `make layout` |
 | `.ci/run` | what CI runs: Python packages, the fd_ctrl netlist, the tests and the sign-off |
 
 A single bench at one corner runs with `signoff sim signoff/droop.toml BENCH --corner tt`.
@@ -115,9 +147,10 @@ A single bench at one corner runs with `signoff sim signoff/droop.toml BENCH --c
 | rtl/ | fd_ctrl.sv |
 | logic/ | the Yosys script and the netlist writer |
 | benches/ | ngspice decks and the Python benches that search on one ngspice process |
+| layout/ | fd_core.tcl, the Magic script that draws fd_core |
 | model/ | measurement code and the libngspice wrapper |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
-| signoff/ | the locked limits, the sign-off configuration and the pending list |
+| signoff/ | the locked limits, the sign-off configurations (core.toml for the drawn core) and the pending list |
 | doc/ | design review table and failure notes |
 | runs/ | results of runs made outside CI |
-| tools/ | run_times.py, which samples the CPU and wall time of each simulation run during a sign-off |
+| tools/ | run_times.py, which samples the CPU and wall time of each simulation run during a sign-off, and layout_png.py, which renders the layout PNG |
