@@ -131,7 +131,8 @@ proc tap {type x1 y1 x2 y2} {
 
 # device cells
 
-# each input device is drawn as four fingers, two in each row sharing their drain
+# Each input device is drawn as four fingers, two in each row sharing their drain. The gate
+# contacts of neighbouring fingers sit side by side, which needs l of 0.25 um or more.
 set finger [expr {[dict get $XM w] / 4.0}]
 set length [dict get $XM l]
 device pair_finger sky130_fd_pr__nfet_01v8 [dict create w $finger l $length nf 1 botc 0]
@@ -186,7 +187,8 @@ set eq_pad [expr {$n_bottom - [geo latch_eq bottom]}]
 set n_x -1.6
 set p_x $n_x
 set in_x [expr {$p_x - [half_width latch_p] - 0.27 - [half_width latch_in]}]
-set spine_x [expr {$in_x - [geo latch_in pitch] / 2.0}]
+set in_gate_low [expr {$in_x - [geo latch_in pitch] / 2.0}]
+set spine_x [expr {min($in_gate_low, $tap_x - 0.45)}]
 set n_pad [expr {$n_bottom + [dict get $XNLP w] + [geo latch_n top]}]
 set reset_x -2.8
 set reset_pad [expr {$n_bottom + [dict get $XRP w] + [geo latch_reset top]}]
@@ -198,7 +200,6 @@ set p_bottom [expr {$well_bottom + 1.2}]
 set p_pad [expr {$p_bottom - [geo latch_p bottom]}]
 set well_top [expr {$p_bottom + 5.1}]
 set vdd_y [expr {$well_top - 0.385}]
-set ring_x 12.95
 
 # driver inverters, by bit: NMOS gate x, the height where the code joins the array, and the height
 # where it crosses the axis. The outer drivers cross higher, so that no gate line passes the via of
@@ -217,6 +218,8 @@ set trim_top [expr {[lindex $ta_y 4] - 0.5}]
 set xp_line2 [expr {$trim_top - 0.2 - $unit_w - $unit_pad}]
 set xp_line1 [expr {$xp_line2 - 2 * ($unit_w + $unit_pad) - 0.7}]
 proc column_x {column} { global trim_right; return [expr {$trim_right - 0.365 - (7 - $column) * 1.0}] }
+# the rings clear the outermost driver and array column
+set ring_x [expr {0.68 - min([lindex $driver_x 3] - 0.05 - [half_width driver_p3], [column_x 0] - 0.365)}]
 # Bits 4 and 3 are common-centroid; bits 2 and 1 sit half a column off the centre.
 set pattern {4 3 4 2 mixed 4 3 4}
 # The mixed column holds, from the bottom, bit 1, bit 0, an empty place and bit 1. A dummy unit
@@ -331,10 +334,11 @@ via1 $in_np $np_y
 
 # spine of the integrating node; the upper gate of the input device is reached over the precharge
 set in_pad [expr {$in_top + [geo latch_in top]}]
-set pre_via [expr {$pre_top - 0.16}]
+set pre_via [expr {$p_bottom + 0.2}]
 set in_gate [expr {$in_x + [geo latch_in pitch] / 2.0}]
 wire metal2 0.14 $spine_x $xp_line1 $spine_x $pre_via $pre_xp $pre_via $pre_xp $in_pad $in_gate $in_pad
-via1 $spine_x $p_pad
+wire metal2 0.14 $spine_x $p_pad $in_gate_low $p_pad
+via1 $in_gate_low $p_pad
 via1 $pre_xp $pre_via
 via1 $in_gate $in_pad x
 
