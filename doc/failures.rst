@@ -107,4 +107,4 @@ was an end strip of its own and XP carried 2.9 um2 of drain against the 1.45 um2
 schematic's two-finger device. Each device is now drawn as four fingers of 2.5 um, two in each
 row sharing one drain. Setting only these two areas to their true values in the first drawing's
 netlist cut its decision time at tt from 454.7 ps to 421.4 ps (extracted, core bench at tt, runs
-not kept). The present drawing takes 429.4 ps (run core-layout).
+not kept). The present drawing takes 428.3 ps (run core-layout).

@@ -116,9 +116,9 @@ full rules, LVS, extraction, and the core's decision time at 5 mV on the extract
 |---|---|
 | DRC, KLayout and Magic | no violation |
 | LVS | 98 devices and 12 ports match |
-| size | 26.53 um by 21.37 um (566.95 um2) |
-| wiring on XP and on XN | 13.1 fF each (extracted) |
-| core_decision, CLKI to QP or QN, at most 430 ps | tt 429.4, ss_cold 589.8, ff_hot 333.1 ps (extracted) |
+| size | 26.62 um by 21.37 um (568.87 um2) |
+| wiring on XP and on XN | 13.1 and 13.0 fF (extracted) |
+| core_decision, CLKI to QP or QN, at most 430 ps | tt 428.3, ss_cold 588.7, ff_hot 332.3 ps (extracted) |
 
 The decision time misses its row at ss_cold, where the schematic takes 406.2 ps; the row is on
 the pending list. The whole-detector benches of signoff/droop.toml still simulate the schematic
