@@ -1,9 +1,11 @@
 # Fogbank-Droop
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 export TMPDIR ?= /tmp
 
-.PHONY: run test netlist build-netlist signoff crossings clean
+.PHONY: run test netlist build-netlist layout layout-png signoff crossings clean
 
 # whole detector at tt on a short droop record
 run:
@@ -22,6 +24,22 @@ build-netlist: build/fd_ctrl.sp
 
 netlist: build/fd_ctrl.sp
 	cp build/fd_ctrl.sp ip/fd_ctrl.sp
+
+# fd_core drawn by Magic from the kit's device generators; signoff/core.toml reads the GDS.
+# Magic goes on reading its input after a failed script, so it reads /dev/null and the GDS is checked.
+build/layout/fd_core.gds: layout/fd_core.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/fd_core.tcl fd_core.gds \
+		< /dev/null > magic.log 2>&1
+	@grep -q "^fd_core " build/layout/magic.log && test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+layout: build/layout/fd_core.gds
+
+doc/fd_core_layout.png: build/layout/fd_core.gds tools/layout_png.py
+	$(KLAYOUT_PYTHON) tools/layout_png.py build/layout/fd_core.gds $@
+
+layout-png: doc/fd_core_layout.png
 
 signoff:
 	signoff run signoff/droop.toml
