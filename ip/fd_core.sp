@@ -5,6 +5,4 @@ XPRE INP INN CLKI XP XN VDD VSS fd_preamp
 XTRIM XP XN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 VDD VSS fd_trim
 XLAT XP XN QP QN VDD VSS fd_latch
 
-* wiring estimates
-
 .ends fd_core

@@ -5,8 +5,10 @@
 XM1 XP INP CS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XM2 XN INN CS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
-* tail switch, sized so the pair and not the switch sets the current
-XMT CS CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* tail switch, 8 um so that the pair and not the switch sets the current; with the
+* wiring of the drawn core on XP and XN (9 fF each) a 5 um switch was 50 ps slower in the
+* delay bench at ss_cold
+XMT CS CLKI VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * precharge, sized to restore XP and XN inside the low phase at ss_cold
 XMPP XP CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
