@@ -20,8 +20,10 @@ build/fd_ctrl.sp: rtl/fd_ctrl.sv logic/synth.tcl logic/spice_netlist.py
 
 build-netlist: build/fd_ctrl.sp
 
+# the .ic lines of fd_ctrl's running state follow its flop instances, so they are rewritten too
 netlist: build/fd_ctrl.sp
 	cp build/fd_ctrl.sp ip/fd_ctrl.sp
+	$(PYTHON) model/control.py benches/running_state.sp
 
 signoff:
 	signoff run signoff/droop.toml
