@@ -30,11 +30,14 @@ set num_threads=1
 save i(vsupply) i(vcore) i(vref) dout
 
 * at the corner's supplies
-tran 10p 300n 0 50p
-meas tran isupply avg i(vsupply) from=200n to=300n
-meas tran icore avg i(vcore) from=200n to=300n
-meas tran iref avg i(vref) from=200n to=300n
-meas tran droopmax max v(dout) from=200n to=300n
+* The run starts from the operating point with the clock low. Nodes that the running clock pumps
+* then settle through leakage, so the current is read over 25 cycles from 100 ns on, where it is
+* within 0.5% of its value at 300 ns.
+tran 10p 150n 0 50p
+meas tran isupply avg i(vsupply) from=100n to=150n
+meas tran icore avg i(vcore) from=100n to=150n
+meas tran iref avg i(vref) from=100n to=150n
+meas tran droopmax max v(dout) from=100n to=150n
 let idd = -(isupply + icore) * 1e6
 let iref_ua = -iref * 1e6
 let droop_peak = droopmax
@@ -52,10 +55,10 @@ alter vthr2 dc=1.62
 alter vthr3 dc=1.62
 alter vtrim0 dc=1.62
 alter vtrim4 dc=1.62
-tran 10p 300n 0 50p
-meas tran isupply2 avg i(vsupply) from=200n to=300n
-meas tran icore2 avg i(vcore) from=200n to=300n
-meas tran iref2 avg i(vref) from=200n to=300n
+tran 10p 150n 0 50p
+meas tran isupply2 avg i(vsupply) from=100n to=150n
+meas tran icore2 avg i(vcore) from=100n to=150n
+meas tran iref2 avg i(vref) from=100n to=150n
 let idd2 = -(isupply2 + icore2) * 1e6
 let iref2_ua = -iref2 * 1e6
 echo "idd_lowvdd_ua = $&idd2"
