@@ -3,9 +3,10 @@
 
 import argparse
 import os
-import subprocess
+import re
 import sys
 import tempfile
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -13,59 +14,99 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import measure  # noqa: E402
+from model import control, measure  # noqa: E402
+from model.spice import Ngspice, SpiceError  # noqa: E402
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
+VDD = 1.8
 PERIOD = 2e-9
 FIRST_EDGE = 0.525e-9
+CHUNK = 8e-9
 
-# a droop record: time in ns and VCORE in V, after the 1.03 us wake-up
+# a droop record: time in ns and VCORE in V; the detector runs from the first edge
 RECORD = [
-    (0, 1.80), (1100, 1.80), (1110, 1.62), (1130, 1.62), (1150, 1.80),
-    (1170, 1.80), (1175, 1.67), (1195, 1.67), (1205, 1.80), (1240, 1.80),
+    (0, 1.80), (6, 1.80), (10, 1.62), (18, 1.62), (24, 1.80),
+    (28, 1.80), (30, 1.67), (36, 1.67), (40, 1.80), (44, 1.80),
 ]
 
 DECK = """* droop record, whole detector at tt
-.lib {pdk}/libs.tech/combined/sky130.lib.spice tt
+{models}
 .include {pdk}/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 {blocks}
 .temp 27
-Vsupply vdd 0 1.8
+Vsupply vdd 0 {vdd}
 Vground vss 0 0
 Vcore vcore_drive 0 pwl({record})
 Rcore vcore_drive vcore 50
 Vref vref_drive 0 0.9
 Rref vref_drive vref 50
-Vclock clock_drive 0 pulse(0 1.8 0.5n 50p 50p 0.95n 2n)
+Vclock clock_drive 0 pulse(0 {vdd} 0.5n 50p 50p 0.95n 2n)
 Rclock clock_drive clk 100
-Venable enable_drive 0 pwl(0 0 5n 0 5.05n 1.8)
+Venable enable_drive 0 {vdd}
 Renable enable_drive en 1k
 {pins}
 xdut vcore vref clk en thr0 thr1 thr2 thr3 trim0 trim1 trim2 trim3 trim4 droop vdd vss fd_top
 xload droop vss vss vdd vdd dout sky130_fd_sc_hd__buf_1
-.control
-set num_threads=1
-save vcore dout xdut.tap xdut.refi
-tran 10p {stop}n 0 50p
-wrdata {data} v(vcore) v(dout) v(xdut.tap) v(xdut.refi)
-.endc
+{state}
 .end
 """
 
 
-def deck_text(threshold, trim, data):
+def models(corner="tt"):
+    """The lines of the kit's .lib section for `corner`, with absolute paths.
+
+    A .lib call makes ngspice read the whole library file, which doubled the time to load the
+    deck, so the section's includes are given directly."""
+    library = PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+    section = re.search(rf"^\.lib {corner}\n(.*?)^\.endl", library.read_text(), re.M | re.S)
+    if not section:
+        sys.exit(f"{library} has no section {corner}")
+    return re.sub(r"^\.include\s+(\S+)", lambda line: f".include {library.parent / line.group(1)}", section.group(1), flags=re.M)
+
+
+def deck_text(threshold, trim, registers):
     blocks = "\n".join(f".include {path}" for path in sorted((ROOT / "ip").glob("fd_*.sp")))
-    pins = [f"Vthr{bit} thr{bit} 0 {1.8 if threshold >> bit & 1 else 0}" for bit in range(4)]
-    pins += [f"Vtrim{bit} trim{bit} 0 {1.8 if trim >> bit & 1 else 0}" for bit in range(5)]
+    pins = [f"Vthr{bit} thr{bit} 0 {VDD if threshold >> bit & 1 else 0}" for bit in range(4)]
+    pins += [f"Vtrim{bit} trim{bit} 0 {VDD if trim >> bit & 1 else 0}" for bit in range(5)]
     record = " ".join(f"{time}n {volts}" for time, volts in RECORD)
-    return DECK.format(pdk=PDK, blocks=blocks, record=record, pins="\n".join(pins), stop=RECORD[-1][0], data=data)
+    # fd_ctrl starts with its flops as the settling count leaves them, so the 1 us wake-up is skipped
+    state = "\n".join(control.initial_conditions(control.NETLIST.read_text(), registers, VDD))
+    return DECK.format(models=models(), pdk=PDK, blocks=blocks, vdd=VDD, record=record, pins="\n".join(pins), state=state)
 
 
-def read_data(path):
-    table = np.loadtxt(path)
-    if table.ndim != 2 or table.shape[1] != 8:
-        raise measure.MeasureError(f"{path} does not hold the four saved signals")
-    return table[:, 0], table[:, 1], table[:, 3], table[:, 5], table[:, 7]
+def simulate(deck, stop, probes):
+    """Runs the transient in chunks, printing how far it got, and returns the saved waveforms."""
+    with tempfile.TemporaryDirectory() as folder:
+        log = open(Path(folder) / "demo.log", "w")
+        spice = Ngspice(log=log)
+        path = Path(folder) / "demo.sp"
+        path.write_text(deck)
+        started = clock.monotonic()
+        print("loading the models and the netlist", flush=True)
+        spice.load(path)
+        spice.command("save time vcore dout xdut.tap xdut.refi " + " ".join(probes))
+        now = 0.0
+        while now < stop:
+            target = min(now + CHUNK, stop)
+            spice.command("delete all")
+            spice.command(f"stop when time > {target:.12g}")
+            spice.command("resume" if now > 0 else f"tran 10p {stop:.12g} 0 50p")
+            now = float(spice.vector("time")[-1])
+            print(f"simulated {now * 1e9:5.1f} of {stop * 1e9:.0f} ns ({clock.monotonic() - started:.0f} s)", flush=True)
+        waves = {name: spice.vector(name) for name in ["time", "vcore", "dout", "xdut.tap", "xdut.refi", *probes]}
+        spice.command("destroy all")
+        spice.command("remcirc")
+        log.close()
+    return waves
+
+
+def check_state(waves, expected):
+    """fd_ctrl's outputs and flops at the first clock edge must hold the running state."""
+    instants = np.array([FIRST_EDGE])
+    levels = {node: measure.logic_levels(waves["time"], waves[node], instants, VDD) for node in expected}
+    wrong = control.state_errors(expected, levels)
+    if wrong:
+        sys.exit("fd_ctrl did not start in its running state: " + ", ".join(wrong))
 
 
 def assertions(time, droop, vdd):
@@ -83,15 +124,14 @@ def plot(time, vcore, droop, tap, refi, threshold, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    window = time > 1.08e-6
     figure, (top, middle, bottom) = plt.subplots(3, 1, sharex=True, figsize=(6, 5))
-    top.plot(time[window] * 1e9, vcore[window])
+    top.plot(time * 1e9, vcore)
     top.axhline(1.50 + 0.03 * threshold, linestyle="--", color="gray")
     top.set_ylabel("VCORE (V)")
-    middle.plot(time[window] * 1e9, (tap[window] - refi[window]) * 1e3)
+    middle.plot(time * 1e9, (tap - refi) * 1e3)
     middle.axhline(0, color="gray", linewidth=0.5)
     middle.set_ylabel("TAP - REFI (mV)")
-    bottom.plot(time[window] * 1e9, droop[window])
+    bottom.plot(time * 1e9, droop)
     bottom.set_ylabel("DROOP (V)")
     bottom.set_xlabel("time (ns)")
     top.set_title(f"Whole detector at tt, schematic, THR = {threshold}")
@@ -106,20 +146,20 @@ def main():
     parser.add_argument("--plot", default="build/demo.png")
     arguments = parser.parse_args()
 
-    with tempfile.TemporaryDirectory() as folder:
-        data = Path(folder) / "demo.txt"
-        deck = Path(folder) / "demo.sp"
-        deck.write_text(deck_text(arguments.threshold, arguments.trim, data))
-        result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
-        if result.returncode != 0 or not data.exists():
-            sys.exit(f"ngspice failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-        time, vcore, droop, tap, refi = read_data(data)
+    registers, _ = control.running_state(control.RTL.read_text())
+    expected = control.probes(control.NETLIST.read_text(), registers, arguments.threshold)
+    try:
+        waves = simulate(deck_text(arguments.threshold, arguments.trim, registers), RECORD[-1][0] * 1e-9, expected)
+    except SpiceError as error:
+        sys.exit(f"ngspice failed: {error}")
+    check_state(waves, expected)
 
-    for edge, level in assertions(time, droop, 1.8):
+    time, vcore, droop = waves["time"], waves["vcore"], waves["dout"]
+    for edge, level in assertions(time, droop, VDD):
         state = "asserted" if level else "released"
         print(f"DROOP {state} after the clock edge at {edge * 1e9:.1f} ns (VCORE {np.interp(edge, time, vcore):.3f} V)")
     Path(arguments.plot).parent.mkdir(parents=True, exist_ok=True)
-    plot(time, vcore, droop, tap, refi, arguments.threshold, arguments.plot)
+    plot(time, vcore, droop, waves["xdut.tap"], waves["xdut.refi"], arguments.threshold, arguments.plot)
     print(f"plot written to {arguments.plot}")
 
 
