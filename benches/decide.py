@@ -15,7 +15,7 @@ OVERLOAD_HIGH = 2.00
 def run():
     detector = Detector("decide", whole=True)
     detector.set_vcore(1.5)
-    detector.wake()
+    detector.start()
     code, trip = detector.trim_search()
 
     # each entry is a small step above (+1) or below (-1) the trip, or an overload VCORE level
@@ -31,6 +31,7 @@ def run():
 
     tap_input, droop = detector.sequence(vcores)
     wrong = measure.wrong_decisions(expected, droop)
+    detector.check_running([detector.edge - 1])
 
     signs = np.array([value for kind, value in steps if kind == "small"])
     reached = np.min(signs * (tap_input[is_small] - trip))

@@ -14,7 +14,7 @@ AMPLITUDE = 5e-3
 def run():
     detector = Detector("delay", whole=False, extra_save=("droop",))
     detector.set_vcore(1.5)
-    detector.wake()
+    detector.start()
     code, trip = detector.trim_search()
 
     signs = alternating(10, +1)

@@ -1,5 +1,7 @@
 """The detector on the rig: the whole fd_top, or its analog front with the logic levels from sources."""
 
+from pathlib import Path
+
 import numpy as np
 
 from rig import (
@@ -13,8 +15,9 @@ from rig import (
     Rig,
     clock_edge,
     edge_after,
+    environment,
 )
-from model import measure  # noqa: E402  (rig puts the project on the path)
+from model import control, measure  # noqa: E402  (rig puts the project on the path)
 
 SOURCES = """
 Vsupply vdd 0 {vdd}
@@ -31,8 +34,13 @@ PINS = "\n".join(
     [f"Vthr{i} thr{i} 0 0" for i in range(4)] + [f"Vtrim{i} trim{i} 0 0" for i in range(5)]
 )
 
+# EN of the whole detector: high from the start, or rising at EN_RISE after a long disable
+ENABLE = {
+    "running": "Venable enable_drive 0 {vdd}",
+    "disabled": "Venable enable_drive 0 pwl(0 0 5n 0 5.05n {vdd})",
+}
+
 WHOLE = """
-Venable enable_drive 0 pwl(0 0 5n 0 5.05n {vdd})
 Renable enable_drive en 1k
 xdut vcore vref clk en thr0 thr1 thr2 thr3 trim0 trim1 trim2 trim3 trim4 droop vdd vss fd_top
 xload droop vss vss vdd vdd dout sky130_fd_sc_hd__buf_1
@@ -55,29 +63,55 @@ xload droop vss vss vdd vdd dout sky130_fd_sc_hd__buf_1
 )
 
 
+# A trapezoid on a node of its own puts a breakpoint every 50 ps from `start` on, so that ngspice
+# takes no step longer than 50 ps from there, whatever the run's largest step. Its width must not
+# be 0, which ngspice reads as the stop time.
+FINE = """
+Vfine fine 0 pulse(0 1 {start} 50p 50p 50p 200p)
+Rfine fine 0 1meg
+"""
+
+
 class Detector:
-    def __init__(self, name, whole, extra_save=()):
+    """The detector on one transient.
+
+    The whole detector starts either running, with fd_ctrl's flops set by .ic to the state that
+    the settling count leaves and the tap settled at the operating point, or disabled, in which
+    case it wakes up at EN_RISE as in operation."""
+
+    def __init__(self, name, whole, extra_save=(), start="running", max_step="50p", fine_from=None):
+        if start not in ENABLE:
+            raise BenchError(f"the detector starts running or disabled, not {start}")
         self.whole = whole
+        self.start_state = start if whole else "front"
         prefix = "xdut." if whole else ""
         self.tap = prefix + "tap"
         self.refi = prefix + "refi"
         self.clki = prefix + "clki"
         save = [self.tap, self.refi, self.clki, "dout", "vcore", "clk"] + list(extra_save)
         if whole:
-            body = SOURCES + PINS + WHOLE
+            self.netlist = Path(environment()["netlist"]).read_text()
+            self.registers, _ = control.running_state(control.RTL.read_text())
+            save += list(control.probes(self.netlist, self.registers, 0))
+            body = SOURCES + PINS + "\n" + ENABLE[start] + WHOLE
+            if start == "running":
+                body += "\n".join(control.initial_conditions(self.netlist, self.registers, "{vdd}")) + "\n"
             includes = ("fd_core.sp", "fd_top.sp")
             cells = LEAF_CELLS + ("fd_ctrl",)
         else:
             body = SOURCES + PINS + FRONT
             includes = ("fd_core.sp",)
             cells = LEAF_CELLS
-        self.rig = Rig(name, body, includes=includes, save=save, cells=cells)
+        if fine_from is not None:
+            body += FINE.format(start=f"{fine_from:.12g}")
+        self.rig = Rig(name, body, includes=includes, save=save, cells=cells, max_step=max_step)
         self.vdd = self.rig.vdd
         self.vref = self.rig.settings["vref"]
         self.vcore = self.rig.settings["vcore"]
         self.edge = 0
         self.ratio = None
         self.code = None
+        self.threshold = 0
         self.trials = {}
         self.samples = {}
 
@@ -92,17 +126,35 @@ class Detector:
         self.rig.restart()
         self.edge = 0
 
-    def wake(self):
-        """Runs until the comparator clock is running and the tap has settled, and reads the tap ratio."""
-        if self.whole:
+    def start(self):
+        """Runs until the comparator clock is running and the tap has settled, and reads the tap ratio.
+
+        A detector that starts disabled wakes up through the whole settling count first."""
+        if self.start_state == "disabled":
             first = edge_after(EN_RISE) + SETTLE_CYCLES + 2
             self._run_cycles(first + 8)
-            clki = self.rig.at(self.clki, [clock_edge(self.edge - 3) + 0.3e-9])[0]
-            if clki < 0.5 * self.vdd:
-                raise BenchError("the comparator clock has not started after the settling count")
+            self.check_clock(self.edge - 3)
         else:
             self._run_cycles(3)
+            if self.start_state == "running":
+                self.check_running(range(3))
+            self.check_clock(0)
         self.measure_ratio()
+
+    def check_clock(self, edge):
+        clki = self.rig.at(self.clki, [clock_edge(edge) + 0.3e-9])[0]
+        if clki < 0.5 * self.vdd:
+            raise BenchError(f"the comparator clock is not running at edge {edge}")
+
+    def check_running(self, edges):
+        """fd_ctrl's outputs and every flop hold the running state at these clock edges."""
+        if not self.whole:
+            raise BenchError("the front has no fd_ctrl to check")
+        instants = clock_edge(np.asarray(list(edges)))
+        expected = control.probes(self.netlist, self.registers, self.threshold)
+        wrong = control.state_errors(expected, {node: self.rig.levels(node, instants) for node in expected})
+        if wrong:
+            raise BenchError("fd_ctrl is not in its running state: " + ", ".join(wrong))
 
     def measure_ratio(self):
         instant = clock_edge(self.edge - 1)
@@ -123,6 +175,7 @@ class Detector:
         """Threshold pins of the whole detector, or the decoded logic levels of the front."""
         if not 0 <= code < 16:
             raise BenchError(f"threshold code {code} out of range")
+        self.threshold = code
         if self.whole:
             for bit in range(4):
                 self.rig.set(f"vthr{bit}", self.vdd if code >> bit & 1 else 0.0)
@@ -193,6 +246,15 @@ class Detector:
         code, residual = measure.pick_trim(candidates, offset_of)
         self.set_trim(code)
         return code, residual
+
+
+def first_decision_edge(rtl_text=None):
+    """Index of the clock edge of the first decision after EN rises at EN_RISE, from the RTL's count.
+
+    The first falling edge after EN follows rising edge edge_after(EN_RISE) - 1, CLKEN rises on
+    falling edge N of the count, and the comparator clock starts at the next rising edge."""
+    _, count = control.running_state(control.RTL.read_text() if rtl_text is None else rtl_text)
+    return edge_after(EN_RISE) + count - 1
 
 
 def alternating(count, first):

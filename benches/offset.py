@@ -6,7 +6,7 @@ from detector import Detector
 
 def run():
     detector = Detector("offset", whole=False)
-    detector.wake()
+    detector.start()
 
     # offset binary has no zero code: its zero lies between 15 and 16
     offsets = []

@@ -30,7 +30,7 @@ def dc_trips(detector):
         detector.restart()
         detector.set_threshold(code)
         detector.set_vcore(nominal_trip(code))
-        detector.wake()
+        detector.start()
         _, vcore = detector.turn(span=0.015, steps=9)
         trips.append(vcore)
         ratios.append(detector.ratio)
@@ -39,8 +39,11 @@ def dc_trips(detector):
 
 def step_errors(detector, ratios):
     """Tap error right after a fast fall of VCORE, through the logic's decode, at codes that
-    switch each bank bit alone. One wake-up serves every code, so the tap still drifts towards
-    its new level after a code change; the drift is read before the step and taken out."""
+    switch each bank bit alone. One transient serves every code, so the tap still drifts towards
+    its new level after a code change; the drift is read before the step and taken out.
+
+    A restart for each code would drop the drift, but the reset of the whole detector after the
+    front's deck made ngspice grow past 24 GB."""
     errors = []
     for code in STEP_CODES:
         detector.set_threshold(code)
@@ -58,7 +61,7 @@ def step_errors(detector, ratios):
 def run():
     front = Detector("threshold", whole=False)
     front.set_vcore(nominal_trip(0))
-    front.wake()
+    front.start()
     trim_code, _ = front.trim_search()
 
     trips, ratios = dc_trips(front)
@@ -71,8 +74,9 @@ def run():
     whole.set_trim(trim_code)
     whole.set_threshold(STEP_CODES[0])
     whole.set_vcore(STEP_FROM)
-    whole.wake()
+    whole.start()
     tap_errors = step_errors(whole, ratios)
+    whole.check_running([whole.edge - 1])
     step_codes = np.array(STEP_CODES)
     fast_errors = dc_errors[step_codes] - tap_errors / ratios[step_codes]
 

@@ -6,7 +6,7 @@ from detector import Detector
 
 def run():
     detector = Detector("trim", whole=False)
-    detector.wake()
+    detector.start()
     code, residual = detector.trim_search()
     figure("residual_mv", abs(residual) * 1e3)
     figure("trim_code", code)

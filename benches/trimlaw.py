@@ -7,7 +7,7 @@ from detector import Detector
 
 def run():
     detector = Detector("trimlaw", whole=False)
-    detector.wake()
+    detector.start()
 
     offsets = []
     for code in range(32):

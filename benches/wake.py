@@ -11,7 +11,7 @@ import numpy as np
 
 from rig import EN_RISE, READ_PHASE, BenchError, clock_edge, edge_after, figure, main
 from model import measure  # noqa: E402  (rig puts the project on the path)
-from detector import Detector
+from detector import Detector, first_decision_edge
 
 # the side of the trip that each code wakes on: -1 below (droop), +1 above
 SIDES = {0: +1, 15: -1}
@@ -35,7 +35,7 @@ def trimmed_trip(code):
     front = Detector("wake_front", whole=False)
     front.set_threshold(code)
     front.set_vcore(1.50 + 0.03 * code)
-    front.wake()
+    front.start()
     trim, _ = front.trim_search()
     tap_input, vcore = front.turn(span=0.015, steps=9)
     ratio = front.ratio
@@ -44,8 +44,9 @@ def trimmed_trip(code):
 
 
 def first_decisions(detector, count):
-    """Wake-up time, whether DROOP rose before the comparator clock started, the first `count`
-    decision edges and the decisions that followed them, read from the waveforms."""
+    """Wake-up time, whether DROOP rose before the comparator clock started, the index of the
+    first decision edge, and the first `count` decision instants and decisions, read from the
+    waveforms."""
     time = detector.rig.wave("time")
     clki = detector.rig.wave(detector.clki)
     start = measure.crossing(time, clki, 0.5 * detector.vdd, EN_RISE, +1)
@@ -53,7 +54,7 @@ def first_decisions(detector, count):
     early = detector.rig.levels("dout", np.arange(EN_RISE, start, 0.1e-9))
     edges = clock_edge(np.arange(first, first + count))
     decisions = detector.rig.levels("dout", edges + READ_PHASE)
-    return start - EN_RISE, bool(np.any(early)), edges, decisions
+    return start - EN_RISE, bool(np.any(early)), first, edges, decisions
 
 
 def run():
@@ -61,15 +62,18 @@ def run():
     side = SIDES[code]
     trim, trip_input, trip_vcore, ratio = trimmed_trip(code)
 
-    whole = Detector("wake", whole=True)
+    predicted = first_decision_edge()
+    whole = Detector("wake", whole=True, start="disabled")
     whole.set_trim(trim)
     whole.set_threshold(code)
     vcore = trip_vcore + side * INPUT / ratio
     whole.set_vcore(vcore)
-    whole.wake()
-    whole.sequence([vcore] * DECISIONS)
+    whole.start()
 
-    wake_time, early, edges, decisions = first_decisions(whole, DECISIONS)
+    wake_time, early, first, edges, decisions = first_decisions(whole, DECISIONS)
+    if first != predicted:
+        raise BenchError(f"the first decision came at edge {first}, where the RTL's count puts it at {predicted}")
+    whole.check_running(range(first, first + DECISIONS))
     wrong = int(early) + measure.wrong_decisions([side < 0] * DECISIONS, decisions)
     inputs = whole.rig.at(whole.tap, edges) - whole.rig.at(whole.refi, edges)
     reached = np.min(side * (inputs - trip_input))

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 import rig
-from detector import alternating
+from detector import alternating, first_decision_edge
 
 HEADER = """* run at tt, 1.8 V, 27 C
 .include /kit/combined/corners/tt.spice
@@ -106,3 +106,18 @@ def test_figure_prints_name_and_value(capsys):
 def test_figure_refuses_a_value_that_is_not_finite(value):
     with pytest.raises(rig.BenchError):
         rig.figure("delay_ps", value)
+
+
+# first decision after a wake-up
+
+def test_first_decision_after_enable_is_edge_516():
+    # EN rises at 5 ns; the wake bench measured the comparator clock at 1032.6 ns, edge 516
+    assert first_decision_edge() == 516
+    assert rig.clock_edge(516) == pytest.approx(1032.525e-9)
+
+
+def test_a_longer_count_moves_the_first_decision():
+    from model import control
+
+    later = control.RTL.read_text().replace("10'b10_0011_1110", "10'b00_0111_1100")
+    assert first_decision_edge(later) == 517
