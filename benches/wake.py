@@ -18,6 +18,12 @@ SIDES = {0: +1, 15: -1}
 INPUT = 5e-3
 DECISIONS = 8
 
+# During the count the comparator clock is stopped and the clock edges set the step, so the run
+# may take steps up to 200 ps there. From four cycles before the first decision every step is
+# 50 ps at most again, because longer steps made decisions near the trip wrong.
+WAKE_STEP = "200p"
+FINE_CYCLES = 4
+
 
 def wake_code():
     text = os.environ.get("SIGNOFF_WAKE_CODE", "")
@@ -63,7 +69,9 @@ def run():
     trim, trip_input, trip_vcore, ratio = trimmed_trip(code)
 
     predicted = first_decision_edge()
-    whole = Detector("wake", whole=True, start="disabled")
+    whole = Detector(
+        "wake", whole=True, start="disabled", max_step=WAKE_STEP, fine_from=clock_edge(predicted - FINE_CYCLES)
+    )
     whole.set_trim(trim)
     whole.set_threshold(code)
     vcore = trip_vcore + side * INPUT / ratio
