@@ -121,3 +121,12 @@ def test_a_longer_count_moves_the_first_decision():
 
     later = control.RTL.read_text().replace("10'b10_0011_1110", "10'b00_0111_1100")
     assert first_decision_edge(later) == 517
+
+
+def test_fine_source_has_a_corner_every_50_ps():
+    from detector import FINE
+
+    words = FINE.format(start="1e-6").split("pulse(")[1].split(")")[0].split()
+    rise, fall, width, period = (float(word.rstrip("p")) for word in words[3:7])
+    # a width of 0 would stand for the stop time, and put no breakpoints at all
+    assert (rise, width, fall, period - rise - width - fall) == (50, 50, 50, 50)
