@@ -152,7 +152,14 @@ class Detector:
             raise BenchError("the front has no fd_ctrl to check")
         instants = clock_edge(np.asarray(list(edges)))
         expected = control.probes(self.netlist, self.registers, self.threshold)
-        wrong = control.state_errors(expected, {node: self.rig.levels(node, instants) for node in expected})
+        levels, wrong = {}, []
+        for node in expected:
+            try:
+                levels[node] = self.rig.levels(node, instants)
+            except measure.MeasureError:
+                wrong.append(f"{node} is between the logic levels")
+        if not wrong:
+            wrong = control.state_errors(expected, levels)
         if wrong:
             raise BenchError("fd_ctrl is not in its running state: " + ", ".join(wrong))
 
