@@ -104,11 +104,12 @@ Findings on the plan
        minutes.
      - medium
      - Warm-started searches inside one ngspice process, and each bench's CPU time listed.
-     - run ci-time in runs/, which lists each bench's CPU and wall time in CI. Still missed:
-       the whole run took 57 minutes against 30, because the 512-cycle wake-up that answers
-       C2 made the benches that simulate the whole detector far dearer than the plan's per-run
-       CPU; a longer step that would have saved time broke decisions (run max-step). The miss
-       stands on the pending list (ci_time).
+     - run ci-time in runs/, which lists each bench's CPU and wall time in CI and in single
+       runs. The whole run took 57 minutes against 30 while every bench of the whole detector
+       simulated the 512-cycle wake-up that answers C2. Only the wake bench does now, with
+       longer steps during the count (run wake-step), and the other benches of the whole
+       detector cost a third to a twentieth of what they did. No CI run has measured the whole
+       since, and the miss stands on the pending list (ci_time).
    * - R14
      - Narrow res_high_po has heads of about 700 Ohm with their own spread, so the tap-ratio
        sigma is 0.24 to 0.33% against 0.05%.

@@ -87,8 +87,11 @@ settling count before the first decision. With the transient step capped at 50 p
 had not finished after 20 minutes at ss_cold and at ff_hot (schematic runs of the threshold
 bench while eight runs shared the machine), and the decide bench took 18 minutes. A 200 ps cap
 ran a wake-up 1.6 times faster, but then the decide bench made 8 wrong decisions at tt and the
-wake-up check 5 (run max-step). The likely cause, not isolated by a run, is that the longer
-steps let the integration error reach the size of the few millivolts that the comparator
-resolves. The cap stayed at 50 ps. The wake-up checks
-moved into a wake bench that runs once for each of its two codes, the threshold bench wakes the
-detector once, and the benches that simulate the whole detector may run for 30 minutes.
+wake-up check 5 (run max-step). The cause is the length of the steps at the decisions. A count
+taken at 200 ps leaves the comparator where a 50 ps run leaves it, within 2 uV, and the
+decisions go wrong only when they too are taken with longer steps (run wake-step). The wake-up
+checks moved into a wake bench that runs once for each of its two codes. Every other bench of
+the whole detector now starts in its running state, with fd_ctrl's flops set by .ic to the
+state that the count leaves, so only the wake bench simulates the count. The wake bench takes
+steps of up to 200 ps during the count and of at most 50 ps from four cycles before the first
+decision (runs wake-step and ci-time).

@@ -80,8 +80,12 @@ the run printed there; "-" is a corner that the row does not name.
 
 The wake-up time from EN to the first comparator clock is 1027.6 ns at every corner (schematic,
 wake bench, wake_ns in the same run). Runs of single benches at the corners, with the lines
-that they printed, are in runs/ (corners, max-step, latch-input-pair, mismatch-reset), and the
-CPU and wall time of each bench in the CI run in runs/ci-time.
+that they printed, are in runs/ (corners, max-step, wake-step, latch-input-pair,
+mismatch-reset), and the CPU and wall time of each bench in the CI run in runs/ci-time. Since
+that run the whole-detector benches other than wake start in their running state (see below).
+Their figures from single runs at tt and at the far corners are in runs/ci-time. They make the
+same decisions, and differ from the table by at most 0.03 mV in trip error and 0.5% in power
+and disabled current.
 
 Rows that are missed or not built yet are listed in signoff/pending with their reason, and CI
 prints that list.
@@ -95,13 +99,24 @@ each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off
 SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of
 this first cut.
 
+Only the wake bench simulates the 512-cycle wake-up. The decide, threshold and power benches
+start the whole detector running: EN is high from the start, and an .ic on the master node of
+each flop of fd_ctrl gives it the value that the settling count leaves, so the comparator clock
+runs from the first edge and the tap starts settled at the operating point. model/control.py
+steps those values from rtl/fd_ctrl.sv and ties each flop instance to its register bit. The
+decide and threshold benches read DIVEN, CLKEN, SEL, CB and every flop output at their first
+edges and at their last, and the power deck checks DIVEN, CLKEN, SEL and CB over its whole run
+and that the logic clock stays low. A bench that finds another state fails. The disabled bench
+starts disabled, and the wake bench checks that the count ends at the edge and in the state
+that the RTL gives.
+
 ## Use
 
 | Command | Does |
 |---|---|
-| `make run` | the whole detector at tt on a short droop record; prints when DROOP asserted and writes build/demo.png |
+| `make run` | the whole detector at tt, started running, on a 44 ns droop record; prints its progress and when DROOP asserted, and writes build/demo.png |
 | `make test` | the pytest cases of the measurement code, the bench rig and the netlist writer |
-| `make netlist` | synthesizes rtl/fd_ctrl.sv and writes the gate netlist ip/fd_ctrl.sp |
+| `make netlist` | synthesizes rtl/fd_ctrl.sv and writes the gate netlist ip/fd_ctrl.sp and the .ic lines of its running state, benches/running_state.sp |
 | `make signoff` | the whole sign-off |
 | `.ci/run` | what CI runs: Python packages, the fd_ctrl netlist, the tests and the sign-off |
 
@@ -115,7 +130,7 @@ A single bench at one corner runs with `signoff sim signoff/droop.toml BENCH --c
 | rtl/ | fd_ctrl.sv |
 | logic/ | the Yosys script and the netlist writer |
 | benches/ | ngspice decks and the Python benches that search on one ngspice process |
-| model/ | measurement code and the libngspice wrapper |
+| model/ | measurement code, the libngspice wrapper and fd_ctrl's running state |
 | tests/ | pytest cases, with their inputs in tests/cases/ |
 | signoff/ | the locked limits, the sign-off configuration and the pending list |
 | doc/ | design review table and failure notes |

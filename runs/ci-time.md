@@ -14,6 +14,127 @@ wake six (two codes at three corners), offset and trim thirty, and power and dis
 The plan's budget is the CPU per run in the table of Fogbank-Droop architecture, section
 Verification, and a whole run within 30 minutes on 8 cores.
 
+## Single benches with the running-state start
+
+Since commit ecf3aaa the decide, threshold and power benches start the whole detector in its
+running state, so only the wake bench simulates the 512-cycle count. The disabled bench reads
+two 150 ns transients instead of two of 300 ns, and the wake bench takes steps of up to 200 ps
+during the count and of at most 50 ps from four cycles before the first decision (run
+wake-step). No CI run has been made since, so the runs below are single benches outside CI,
+each
+
+    /usr/bin/time -v signoff sim signoff/droop.toml BENCH --corner CORNER -j 1 --out FOLDER
+
+on the benches of commit fe30079 (wake with `-j 2`, its two codes at once, but `-j 1` at
+ff_hot), up to three simulations at once beside other work on this 8-core machine. Runs made
+before that commit used the same code for their bench, except that the wake run at tt also read
+fd_ctrl's state at the first decision edge. Two runs of the same work can
+differ by up to about 40% in CPU there (run wake-step). The CPU before is that of the same bench
+and corner in run corners, which was also made several at once. Every figure is schematic.
+
+| Bench | Corner | CPU before (s) | CPU after (s) | Wall after (min:s) |
+|---|---|---|---|---|
+| decide | tt | 741 | 84 | 1:24 |
+| decide | ss_cold | 1120 | 99 | 1:40 |
+| decide | ff_hot | 1075 | 115 | 1:56 |
+| threshold | tt | 1329 | 261 | 4:23 |
+| threshold | ss_cold | 1364 | 245 | 4:09 |
+| threshold | ff_hot | 955 | 258 | 4:23 |
+| power | tt | 1003 | 54 | 0:54 |
+| disabled | ff_hot | 393 | 135 | 2:16 |
+| wake, two codes | tt | 2318 | 716 | 6:26 |
+| wake, two codes | ss_cold | 2100 | 587 | 5:00 |
+| wake, two codes, one after the other | ff_hot | 1924 | 606 | 10:09 |
+
+The dearest corner of each bench after the change is ff_hot for decide (115 s), tt for
+threshold (261 s) and for wake (716 s for its two codes), and the only corner of its rows for power (tt) and disabled
+(ff_hot). The decide and threshold benches now cost about the same at every corner.
+
+### Figures before and after
+
+Before is run corners, after the runs above. The decisions, trim codes and wake-up times are
+the same, and the wake bench's first tap inputs moved by at most 2.6 uV. The decide bench's trim search now starts from the settled operating point rather
+than from the tap as the count left it, which moved its residual offset by up to 0.1 mV and the
+tap input it reached by up to 0.2 mV. The threshold bench's DC trips are the front's, as
+before, and its fast-step error moved by up to 0.025 mV.
+
+| Bench, corner | Figure | Before | After |
+|---|---|---|---|
+| decide, tt | wrong_decisions | 0 | 0 |
+| decide, tt | tap_reached_mv, residual_mv, trim_code | 2.3367, 0.038535, 16 | 2.3859, 0.11575, 16 |
+| decide, ss_cold | wrong_decisions | 0 | 0 |
+| decide, ss_cold | tap_reached_mv, residual_mv, trim_code | 1.9869, 0.033948, 16 | 1.8268, 0.092623, 16 |
+| decide, ff_hot | wrong_decisions | 0 | 0 |
+| decide, ff_hot | tap_reached_mv, residual_mv, trim_code | 2.5961, 0.33834, 16 | 2.7987, 0.23442, 16 |
+| threshold, tt | trip_error_mv | 1.6499 | 1.649 |
+| threshold, tt | fast_step_tap_mv, fast_error_code0_mv, fast_error_code15_mv | 0.85923, 1.4725, -1.6499 | 0.86405, 1.4805, -1.649 |
+| threshold, ss_cold | trip_error_mv | 1.3811 | 1.4057 |
+| threshold, ss_cold | fast_step_tap_mv, fast_error_code0_mv, fast_error_code15_mv | 0.85933, 1.3811, -0.71671 | 0.87414, 1.4057, -0.71147 |
+| threshold, ff_hot | trip_error_mv | 2.5048 | 2.505 |
+| threshold, ff_hot | fast_step_tap_mv, fast_error_code0_mv, fast_error_code15_mv | 0.85424, 1.9191, -2.5048 | 0.85276, 1.9167, -2.505 |
+| power, tt | power_uw | 263.08 | 263.04 |
+| disabled, ff_hot | idd_ua, idd_lowvdd_ua | 0.12272, 0.090292 | 0.1231, 0.090732 |
+| wake, tt | wake_errors, first_input_mv, code 0 and code 15 | 0, 4.3568; 0, 5.4296 | 0, 4.3568; 0, 5.4296 |
+| wake, ss_cold | wake_errors, first_input_mv, code 0 and code 15 | 0, 3.9266; 0, 6.3178 | 0, 3.9292; 0, 6.3166 |
+| wake, ff_hot | wake_errors, first_input_mv, code 0 and code 15 | 0, 4.289; 0, 5.149 | 0, 4.2902; 0, 5.1473 |
+
+The power bench reads edges 10 to 30 of its running start. Read over edges 30 to 50 of the same
+run it gave 263.07 uW, and before, over edges 545 to 565 after the count, 263.08 uW.
+
+### Disabled bench: length of the transient
+
+The disabled bench starts from the operating point with the clock low. Nodes that the running
+clock pumps then settle through leakage, so the current falls for about 150 ns. One run of the
+bench at ff_hot, with its two transients of 300 ns read over many windows (a copy of the deck
+with extra measures, 288 s of CPU), gave in uA:
+
+| Window (ns) | 10 to 30 | 40 to 60 | 80 to 100 | 100 to 150 | 150 to 200 | 200 to 300 |
+|---|---|---|---|---|---|---|
+| idd_ua | 0.13027 | 0.12452 | 0.12326 | 0.12301 | 0.12278 | 0.12272 |
+| idd_lowvdd_ua | 0.098436 | 0.092274 | 0.090899 | 0.090661 | 0.090388 | 0.090292 |
+
+The window of 100 to 150 ns is within 0.24% and 0.41% of the 300 ns figures, so the bench now
+stops at 150 ns and reads from 100 ns. Its own run read 0.1231 and 0.090732 uA, 0.31% and 0.49%
+above the 300 ns figures, and took 135 s against 288 s.
+
+### Budget for the whole CI
+
+The budget is 7200 s of bench CPU for everything and 30 minutes on 8 cores. The CPU per run
+below is the dearest single run above for the changed benches, and the CI run of commit
+ecf3aaa for the others, which have not changed.
+
+| Bench | Runs | CPU of one run (s) | Budget per run (s) | Budget, all runs (s) |
+|---|---|---|---|---|
+| decide | 3 | 115 | 150 | 450 |
+| threshold | 3 | 261 | 300 | 900 |
+| wake | 6 | 358 | 420 | 2520 |
+| power | 1 | 54 | 90 | 90 |
+| disabled | 1 | 135 | 180 | 180 |
+| delay | 3 | 18 | 30 | 90 |
+| offset | 30 | 24 | 25 | 750 |
+| trim | 30 | 19 | 20 | 600 |
+| trimlaw | 3 | 140 | 150 | 450 |
+| kickback | 3 | 6 | 10 | 30 |
+| noise | 3 | 2 | 5 | 15 |
+| benches that exist now | | | | 6075 |
+| model, three corners at the plan's 2 minutes | 3 | | 120 | 360 |
+| logic bench and flow, the plan's 4 minutes | 1 | | 240 | 240 |
+| four planted faults, each a short bench rerun at three corners | 12 | | 30 | 360 |
+| margin for the extracted core | | | | 165 |
+| all | | | | 7200 |
+
+The benches that exist now take 4668 s in the runs above and the CI run, 1909 s of it in the
+six wake runs. Shared over the four runs at once that CI allows, that would be about 20
+minutes before the tail of the last run, an estimate that only a CI run can confirm. It is more
+than half of the 7200 s, against the aim of well under half,
+and it leaves about 165 s for the extracted core, which will raise the cost of every bench that
+simulates fd_core. The wake bench's count is now all fd_ctrl's switching at about 185 Newton
+iterations a cycle (run wake-step), so the next savings must come from elsewhere: the searches
+of the offset and trim benches, which run sixty times, and the threshold bench's whole-detector
+part, which steps six codes on one transient with 20 cycles after each code change. Each deck
+of the whole detector also spends about 13 s expanding and parsing fd_ctrl's cells before its
+operating point, against about 1.3 s for the front.
+
 ## Final run: commit ecf3aaa, at most four runs at once
 
 `.ci/run` ended with SIGNOFF OPEN and exit 0 after 56 min 55 s of wall time, 12907 s of user

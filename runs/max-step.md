@@ -37,7 +37,9 @@ wake bench none at any corner (run corners, and the CI run named in the README).
 the trip (trim code 0), so they could not show the fault. The likely cause, not isolated by a
 run, is that near the trip the comparator resolves a few millivolts on nodes that swing by a
 volt, and a long step lets the integration error reach the size of that differential.
-The cap went back to 50 ps for every bench.
+The cap went back to 50 ps for every bench. A later run (wake-step) isolated the cause. A count
+taken at 200 ps leaves the comparator within 2 uV of the 50 ps run, and only decisions taken
+with steps longer than 50 ps go wrong.
 The wall time was won instead by moving the wake-up checks out of the threshold bench into a
 wake bench of their own, which runs once for each of its two codes, in parallel with the rest.
 
