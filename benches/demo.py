@@ -52,12 +52,12 @@ xload droop vss vss vdd vdd dout sky130_fd_sc_hd__buf_1
 """
 
 
-def models(corner="tt"):
+def models(corner="tt", library=PDK / "libs.tech" / "combined" / "sky130.lib.spice"):
     """The lines of the kit's .lib section for `corner`, with absolute paths.
 
     A .lib call makes ngspice read the whole library file, which doubled the time to load the
     deck, so the section's includes are given directly."""
-    library = PDK / "libs.tech" / "combined" / "sky130.lib.spice"
+    library = Path(library)
     section = re.search(rf"^\.lib {corner}\n(.*?)^\.endl", library.read_text(), re.M | re.S)
     if not section:
         sys.exit(f"{library} has no section {corner}")
