@@ -10,7 +10,6 @@ from rig import (
     LEAF_CELLS,
     PERIOD,
     READ_PHASE,
-    SETTLE_CYCLES,
     BenchError,
     Rig,
     clock_edge,
@@ -131,8 +130,7 @@ class Detector:
 
         A detector that starts disabled wakes up through the whole settling count first."""
         if self.start_state == "disabled":
-            first = edge_after(EN_RISE) + SETTLE_CYCLES + 2
-            self._run_cycles(first + 8)
+            self._run_cycles(first_decision_edge() + 9)
             self.check_clock(self.edge - 3)
         else:
             self._run_cycles(3)

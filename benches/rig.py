@@ -17,7 +17,6 @@ PERIOD = 2e-9
 CLOCK_DELAY = 0.5e-9
 EDGE = 50e-12
 EN_RISE = 5e-9
-SETTLE_CYCLES = 512
 # inputs change at the falling clock edge; a decision is read just before the edge after next
 CHANGE_PHASE = 1.0e-9
 READ_PHASE = 1.9e-9
