@@ -95,11 +95,11 @@ class Detector:
             body = SOURCES + PINS + "\n" + ENABLE[start] + WHOLE
             if start == "running":
                 body += "\n".join(control.initial_conditions(self.netlist, self.registers, "{vdd}")) + "\n"
-            includes = ("fd_core.sp", "fd_top.sp")
+            includes = ("fd_top.sp",)
             cells = LEAF_CELLS + ("fd_ctrl",)
         else:
             body = SOURCES + PINS + FRONT
-            includes = ("fd_core.sp",)
+            includes = ()
             cells = LEAF_CELLS
         if fine_from is not None:
             body += FINE.format(start=f"{fine_from:.12g}")

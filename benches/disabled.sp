@@ -1,5 +1,4 @@
 disabled current with the clock running, whole detector
-.include $ROOT/ip/fd_core.sp
 .include $ROOT/ip/fd_top.sp
 
 Vsupply vdd 0 {vdd}

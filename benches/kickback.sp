@@ -1,5 +1,4 @@
 kickback at the tap and at the reference, analog front at code 0
-.include $ROOT/ip/fd_core.sp
 
 * The logic is static in operation, so its outputs for code 0 come from sources here.
 * The tap sits 5 mV above the trip, then 5 mV below it from edge 13 on.

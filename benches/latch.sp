@@ -1,5 +1,4 @@
 latch regeneration time constant, comparator core at a 1 mV input
-.include $ROOT/ip/fd_core.sp
 
 * The tap sits 1 mV above the reference, so QP wins every decision. Its difference from
 * QN grows as exp(t/tau) once the cross-coupled pair takes over, and tau is read from the

@@ -1,5 +1,5 @@
 input-referred noise estimate from .noise, preamplifier and divider
-.include $ROOT/ip/fd_core.sp
+.include $ROOT/ip/fd_preamp.sp
 
 * The preamplifier integrates for T until the latch triggers, so its white noise is
 * taken over a bandwidth of 1/(2T). It is biased for .noise at its integration

@@ -1,5 +1,4 @@
 supply power at 500 MS/s with DROOP toggling every cycle, whole detector at code 0
-.include $ROOT/ip/fd_core.sp
 .include $ROOT/ip/fd_top.sp
 
 * VCORE alternates 20 mV either side of the trip, changing at the falling clock edge

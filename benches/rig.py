@@ -21,7 +21,7 @@ EN_RISE = 5e-9
 CHANGE_PHASE = 1.0e-9
 READ_PHASE = 1.9e-9
 
-LEAF_CELLS = ("fd_divider", "fd_preamp", "fd_trim", "fd_latch", "fd_srlatch", "fd_clkbuf")
+LEAF_CELLS = ("fd_divider", "fd_core", "fd_srlatch", "fd_clkbuf")
 
 
 class BenchError(RuntimeError):
@@ -57,12 +57,32 @@ def check_header(text, settings):
 
 
 def check_netlist(text, cells):
-    """Every block the bench needs is present and built of kit devices."""
+    """Every block the bench needs is present and built of kit devices, in its own body or in
+    the subcircuits that it instantiates (a schematic fd_core holds only its three blocks)."""
+    bodies = {
+        match.group(1).lower(): match.group(2)
+        for match in re.finditer(r"^\.subckt\s+(\S+)(.*?)^\.ends", text, re.M | re.S | re.I)
+    }
+
+    def masters(body):
+        lines = re.sub(r"\n\+", " ", body).splitlines()
+        for line in lines:
+            words = [word for word in line.split() if "=" not in word]
+            if len(words) > 1 and words[0][0] in "xX":
+                yield words[-1]
+
+    def built_of_kit(name, seen):
+        body = bodies.get(name.lower())
+        if body is None or name.lower() in seen:
+            return False
+        if re.search(r"sky130_fd_(pr|sc_hd)__", body):
+            return True
+        return any(built_of_kit(master, seen | {name.lower()}) for master in masters(body))
+
     for cell in cells:
-        body = re.search(rf"^\.subckt\s+{cell}\b(.*?)^\.ends", text, re.M | re.S | re.I)
-        if not body:
+        if cell.lower() not in bodies:
             raise BenchError(f"the netlist has no subcircuit {cell}")
-        if not re.search(r"sky130_fd_(pr|sc_hd)__", body.group(1)):
+        if not built_of_kit(cell, frozenset()):
             raise BenchError(f"{cell} holds no kit device")
 
 

@@ -58,6 +58,30 @@ def test_block_without_kit_devices_fails():
         rig.check_netlist(NETLIST, ["fd_latch"])
 
 
+PARENTS = NETLIST + """.subckt fd_core INP INN QP QN VDD VSS
+XLAT XP XN QP
++ QN VDD VSS fd_latch
+XBUF INP XP VDD VSS fd_clkbuf m=1
+.ends
+.subckt fd_empty A
+XLAT A A A A A A fd_latch
+.ends
+.subckt fd_loop A
+XSELF A fd_loop
+.ends
+"""
+
+
+def test_block_of_blocks_with_kit_devices_passes():
+    rig.check_netlist(PARENTS, ["fd_core"])
+
+
+@pytest.mark.parametrize("cell", ["fd_empty", "fd_loop"])
+def test_block_of_blocks_without_kit_devices_fails(cell):
+    with pytest.raises(rig.BenchError, match=cell):
+        rig.check_netlist(PARENTS, [cell])
+
+
 # settings
 
 def test_missing_setting_fails(monkeypatch):
