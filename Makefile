@@ -20,7 +20,10 @@ build/fd_ctrl.sp: rtl/fd_ctrl.sv logic/synth.tcl logic/spice_netlist.py
 	yosys -q -c logic/synth.tcl
 	$(PYTHON) logic/spice_netlist.py build/fd_ctrl.json build/fd_ctrl.sp
 
-build-netlist: build/fd_ctrl.sp
+build/running_state.sp: build/fd_ctrl.sp rtl/fd_ctrl.sv model/control.py
+	$(PYTHON) model/control.py --netlist build/fd_ctrl.sp $@
+
+build-netlist: build/fd_ctrl.sp build/running_state.sp
 
 # the .ic lines of fd_ctrl's running state follow its flop instances, so they are rewritten too
 netlist: build/fd_ctrl.sp
