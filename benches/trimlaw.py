@@ -13,7 +13,8 @@ def run():
     for code in range(32):
         detector.set_trim(code)
         if len(offsets) < 2:
-            offsets.append(detector.offset(span=0.04, steps=11))
+            # the end codes reach past 40 mV at ff_hot, so the first searches span 80 mV
+            offsets.append(detector.offset(span=0.08, steps=12))
             continue
         # warm start one step on from the last two codes, widened if the turn lies outside
         predicted = 2 * offsets[-1] - offsets[-2]
