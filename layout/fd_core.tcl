@@ -163,7 +163,7 @@ device latch_n sky130_fd_pr__nfet_01v8_lvt [dict create w $latch_n_w l $latch_n_
 device diode sky130_fd_pr__nfet_01v8 [dict create w $diode_w l $diode_l topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]
 device latch_in sky130_fd_pr__pfet_01v8 [dict create w $latch_in_w l $latch_in_l topc 0 botc 0]
 device latch_p sky130_fd_pr__pfet_01v8_lvt [dict create w $latch_p_w l $latch_p_l topc 1 botc 0]
-device precharge sky130_fd_pr__pfet_01v8 [dict create w $precharge_w l $precharge_l topc 0 botc 0]
+device precharge sky130_fd_pr__pfet_01v8 [dict create w $precharge_w l $precharge_l topc 0 botc 0 viasrc 0]
 device source_precharge sky130_fd_pr__pfet_01v8 [dict create w $source_precharge_w l $source_precharge_l topc 0 botc 0]
 # trim units have no contacts of their own on the gate; each row of units shares one poly line
 device unit sky130_fd_pr__nfet_01v8_lvt [dict create w $unit_w l $unit_l topc 0 botc 0 viasrc 0 viadrn 0]
@@ -548,13 +548,16 @@ getcell fd_core_half child 0 0 parent 0 0
 getcell fd_core_half h child 0 0 parent 0 0
 
 # the pair's drains cross in the gap: XP on metal2, XN on metal1
+# Every drain end gets a via1, used or not, so XP and XN carry the same landings.
 set inner [expr {$gap / 2.0 + 0.15}]
 mcon $drain_x $inner
 mcon [expr {-$drain_x}] [expr {-$inner}]
 mcon [expr {-$drain_x}] $inner
 mcon $drain_x [expr {-$inner}]
-via1 $drain_x $inner
-via1 [expr {-$drain_x}] [expr {-$inner}]
+foreach x [list $drain_x [expr {-$drain_x}]] {
+    via1 $x $inner
+    via1 $x [expr {-$inner}]
+}
 wire metal2 0.14 $drain_x $inner $drain_x 0 [expr {-$drain_x}] 0 [expr {-$drain_x}] [expr {-$inner}]
 wire metal1 0.14 [expr {-$drain_x}] $inner [expr {-$drain_x}] 0 $drain_x 0 $drain_x [expr {-$inner}]
 
