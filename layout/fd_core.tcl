@@ -1,4 +1,4 @@
-# fd_core layout, second cut: preamplifier, trim and latch from the kit's device generators
+# fd_core layout: preamplifier, trim and latch from the kit's device generators
 
 # device sizes from ip/fd_preamp.sp, ip/fd_latch.sp and ip/fd_trim.sp; w is per finger here
 set pair_w 2.5
@@ -123,7 +123,6 @@ proc tap {type x1 y1 x2 y2} {
     }
 }
 
-# a label needs metal of its own cell under it, so a patch of the layer goes under each one
 # a poly line from x1 to the spine, with its contact on the spine
 proc spine_contact {x1 y length} {
     global spine_x
@@ -135,6 +134,7 @@ proc spine_contact {x1 y length} {
     via1 $spine_x $y
 }
 
+# a label needs metal of its own cell under it, so a patch of the layer goes under each one
 proc pin {name layer x y} {
     set half [dict get {metal1 0.07 metal2 0.07 metal3 0.15 metal4 0.15} $layer]
     box_around $layer $x $y $half $half
@@ -190,7 +190,8 @@ set inner_x [expr {$spine_x - 0.485}]
 proc column_x {column} { global inner_x unit_pitch; return [expr {$inner_x - $unit_pitch * $column}] }
 proc array_row_y {row} { global array_y row_pitch; return [expr {$array_y + $row_pitch * $row}] }
 # Bits by column, bottom row first. Every bit is centred on the array in x, and all but bit 0
-# in y; c marks the two centring units.
+# in y; c marks the two centring units. The top row always takes the bottom row's bit,
+# because one riser serves both, so only the middle entry of a column may differ.
 set columns {
     {4 4 4} {3 3 3} {4 4 4} {2 c 2} {4 1 4} {3 0 3} {4 1 4} {2 c 2} {4 4 4} {3 3 3} {4 4 4}
 }
