@@ -123,4 +123,15 @@ was an end strip of its own and XP carried 2.9 um2 of drain against the 1.45 um2
 schematic's two-finger device. Each device is now drawn as four fingers of 2.5 um, two in each
 row sharing one drain. Setting only these two areas to their true values in the first drawing's
 netlist cut its decision time at tt from 454.7 ps to 421.4 ps (extracted, core bench at tt, runs
-not kept). The present drawing takes 428.3 ps (run core-layout).
+not kept). The first cut took 428.3 ps with the drains drawn this way.
+
+Integrating nodes carried 13 fF of wiring
+-----------------------------------------
+The first drawing of fd_core put 13.1 fF of wiring on XP and 13.0 fF on XN, where the sizing
+had allowed about 2 fF. Most of it went to the substrate (4.1 fF), to the trim code lines
+through the gate contacts that every unit had beside its own source and drain contacts (3.8 fF),
+to CS beside the input drains (1.9 fF) and to VDD beside the latch input gates (1.5 fF). The
+core's decision took 588.7 ps at ss_cold against 430 ps (extracted, first cut). In the second
+cut each trim row shares one poly line contacted once on a metal2 spine above the input drains,
+which brings XP and XN to 6.80 fF each. The core then takes 486.6 ps at ss_cold (extracted, run
+core-layout), still over the row.

@@ -98,29 +98,35 @@ this first cut.
 ## Drawn core
 
 fd_core is drawn by layout/fd_core.tcl, a Magic script that places the kit's device generators
-and wires them. The XN side is the mirror image of the XP side about the vertical axis, each side
-holding its trim array and drivers, its half of the latch and its precharge device. The input
-pair sits in the middle as a cross-coupled quad: each device has two fingers in each row sharing
-one drain, the rows are swapped between the devices, and dummies close both ends of each row.
-The drains cross between the rows, XP on metal2 and XN on metal1. The clock reaches the tail
-from above, on the axis, 3.3 um from the nearest input gate contact. A substrate ring surrounds
-the NMOS and a well ring the PMOS.
+and wires them. The XN side is the mirror image of the XP side about the vertical axis. The input
+pair sits at the bottom of the axis as a cross-coupled quad: each device has two fingers in each
+row sharing one drain, the rows are swapped between the devices, and dummies close both ends of
+each row. The drains cross between the rows, XP on metal2 and XN on metal1. Right above the
+input drains each side holds its trim array, three rows of eleven lvt units whose gates share
+one poly line per row. Every row is contacted once, at its inner end, on a metal2 spine that
+carries XP (or XN) straight up past the equalizer and reset switches to the latch input gates.
+The code lines of the units rise to a bus above the array and on to the trim drivers in the top
+corners. The tail, the precharge diode and the source precharge are stacked on the axis, and
+the clock comes down to the tail on metal4. A substrate ring surrounds the NMOS and a well ring
+the PMOS.
 
 ![fd_core layout](doc/fd_core_layout.png)
 
 signoff/core.toml checks the drawing on its own: DRC in the kit's KLayout deck and in Magic's
-full rules, LVS, extraction, and the core's decision time at 5 mV on the extracted netlist
-(benches/core.sp). Its last run is recorded in runs/core-layout, which ended SIGNOFF OPEN:
+full rules, LVS, extraction, the core's decision time at 5 mV on the extracted netlist
+(benches/core.sp), and a planted layout fault that LVS must catch. Its last run is recorded in
+runs/core-layout, which ended SIGNOFF OPEN:
 
 | Check or figure | Result |
 |---|---|
 | DRC, KLayout and Magic | no violation |
-| LVS | 98 devices and 12 ports match |
-| size | 26.62 um by 21.37 um (568.87 um2) |
-| wiring on XP and on XN | 13.1 and 13.0 fF (extracted) |
-| core_decision, CLKI to QP or QN, at most 430 ps | tt 428.3, ss_cold 588.7, ff_hot 332.3 ps (extracted) |
+| LVS | 103 devices and 12 ports match |
+| size | 23.16 um by 23.14 um (535.92 um2) |
+| wiring on XP and on XN | 6.80 and 6.80 fF (extracted) |
+| wiring on CS, QP and QN | 8.40, 4.78 and 4.84 fF (extracted) |
+| core_decision, CLKI to QP or QN, at most 430 ps | tt 358.0, ss_cold 486.6, ff_hot 279.5 ps (extracted) |
 
-The decision time misses its row at ss_cold, where the schematic takes 406.2 ps; the row is on
+The decision time misses its row at ss_cold, where the schematic takes 351.5 ps; the row is on
 the pending list. The whole-detector benches of signoff/droop.toml still simulate the schematic
 of fd_core.
 

@@ -1,6 +1,6 @@
-# Drawn core, first cut
+# Drawn core, second cut
 
-Runs of 2026-12-25 on the layout as committed with this file. The GDS comes from `make layout`
+Runs of 2026-12-26 on the layout as committed with this file. The GDS comes from `make layout`
 and everything else from
 
     signoff run -v -j 2 signoff/core.toml
@@ -9,49 +9,97 @@ which ended SIGNOFF OPEN, the only open item being core_decision at ss_cold (sig
 Its checks printed:
 
 ```
+PASS  lock         1 of 1 items passed, 0 s
 PASS  lvs          1 of 1 items passed, 1 s
-        pass fd_core: 98 devices and 12 ports match
+        pass fd_core: 103 devices and 12 ports match
 PASS  pex          1 of 1 items passed, 1 s
-        pass fd_core: 137.4 fF and 0 resistors of wiring in build/signoff/core/netlists/fd_core.spice
+        pass fd_core: 130.3 fF and 0 resistors of wiring in build/signoff/core/netlists/fd_core.spice
 PASS  drc          1 of 1 items passed, 4 s
         pass fd_core: no violation
 OPEN  spec         1 of 2 items passed, 6 s
-        fail core_decision: 588.669 ps (at most 430) at ss_cold; 3 values from 332.31 to 588.67, 1 outside
-figures: fd_core.area_um2=568.87 fd_core.wiring_fF=137.42 spec.core_decision=588.67
+        fail core_decision: 486.613 ps (at most 430) at ss_cold; 3 values from 279.49 to 486.61, 1 outside
+PASS  faults       1 of 1 items passed, 2 s
+        pass trim_unit_wrong_bit: caught by lvs:fd_core: nfet_01v8_lvt: 12 in the layout, 14 in the schematic (parallel ones as one); ...
+figures: fd_core.area_um2=535.92 fd_core.wiring_fF=130.28 spec.core_decision=486.61
+SIGNOFF OPEN core (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
 ```
 
-The cell is 26.62 um by 21.37 um. DRC found nothing in the kit's KLayout deck or in Magic's full
-rules. The run log of each corner shows the extracted netlist being simulated: cells.spice starts
-with `* fd_core, extracted by Magic`, and the node list holds the flat names of the extraction
-(xcore.xtrim_ta0, xcore.xlat_np).
+The cell is 23.16 um by 23.14 um (535.92 um2, against 26.62 um by 21.37 um and 568.87 um2 for
+the first cut). DRC found nothing in the kit's KLayout deck or in Magic's full rules. The 103
+devices are the schematic's after the trim changes (lvt units 0.16 um long, four centring
+units, the precharge diode and the 8 um tail switch).
+
+## Wiring on the inner nodes
+
+Sums of the Cw capacitors on each node in the sign-off run's extracted netlist, extracted:
+
+| Node | second cut (fF) | first cut (fF) |
+|---|---|---|
+| XP | 6.80 | 13.06 |
+| XN | 6.80 | 12.99 |
+| CS | 8.40 | 8.62 |
+| QP | 4.78 | 3.99 |
+| QN | 4.84 | 4.20 |
+| PCS | 2.74 | |
+
+XP and XN differ by 0.004 fF. Of the 6.80 fF on XP, 1.89 fF goes to the substrate, 1.23 fF to
+CS beside the input drains, 0.98 fF to VDD, 1.03 fF to the trim code lines (0.64 fF of it to
+TA4), 0.38 fF to INP, 0.35 fF to QN and 0.31 fF to NP. QP and QN grew by about 0.7 fF because
+their links now run on each side of the PCS riser on the axis, 0.58 fF to it each. They
+differ by 0.06 fF.
+
+What brought XP down:
+
+- Each row of eleven trim units shares one poly line, contacted once at its inner end on the
+  XP spine, so the units carry no gate contacts of their own and no XP metal runs along the
+  code lines.
+- The three trim rows sit right above the input drains, and the equalizer and reset switches
+  and the latch input gates follow on the same spine, so XP is one metal2 run of about 10 um.
+- The crossing of the drains has a via at each of its four ends, so XP and XN carry the same
+  landings.
+- The drain strip of the precharge PMOS on XP is li only.
 
 ## Decision time at 5 mV
 
 The core bench, CLKI to QP or QN at half swing, eight decisions of alternating sign at trim code
 15. Extracted figures come from the sign-off run above, schematic ones from
-`signoff sim signoff/core.toml core --corner CORNER --schematic` (the ip/ netlists, which no longer
-carry wire loads).
+`signoff sim signoff/core.toml core --corner CORNER --schematic` (the ip/ netlists, without wire
+loads).
 
 | Corner | extracted (ps) | schematic (ps) | decisions | wrong | input at the edges (mV) |
 |---|---|---|---|---|---|
-| tt | 428.3 | 301.9 | 8 | 0 | 4.97 |
-| ss_cold | 588.7 | 406.2 | 8 | 0 | 4.97 |
-| ff_hot | 332.3 | 253.8 | 8 | 0 | 4.97 |
+| tt | 358.0 | 261.3 | 8 | 0 | 4.98 |
+| ss_cold | 486.6 | 351.5 | 8 | 0 | 4.98 |
+| ff_hot | 279.5 | 211.2 | 8 | 0 | 4.98 |
 
-The limit is 430 ps at every corner, so the row is missed at ss_cold and met at tt by 1.7 ps.
+The limit is 430 ps at every corner, so the row is missed at ss_cold by 57 ps and met at tt
+and ff_hot. The first cut took 428.3, 588.7 and 332.3 ps on the earlier sizing.
 
-To see where the time goes, the deck and netlist of the tt and ss_cold runs were run again by hand
-with the same ngspice start-up file, once with the wiring capacitors on XP and XN taken out of the
-extracted netlist and once with all of them taken out:
+The deck and netlist of the tt and ss_cold runs were run again by hand, with the start-up file
+of the sign-off run (build/signoff/core/spice/.spiceinit), once with the wiring capacitors on
+XP and XN taken out and once with all of them taken out:
 
 | Netlist | tt (ps) | ss_cold (ps) |
 |---|---|---|
-| extracted | 428.3 | 588.7 |
-| without the wiring on XP and XN | 350.1 | 473.5 |
-| without any wiring | 318.0 | 433.4 |
+| extracted | 358.0 | 486.6 |
+| without the wiring on XP and XN | 314.8 | 426.5 |
+| without any wiring | 278.8 | 379.6 |
 
-So the devices as drawn already miss the row at ss_cold, and the wiring on the integrating nodes
-costs about 115 ps there. XP carries 13.1 fF of wiring and XN 13.0 fF, against the 2 fF of the
-old estimate. The largest parts are to the substrate (4.1 fF), to the trim code lines through the
-unit cells' own contacts (3.8 fF in all), to the common source beside the input drains (1.9 fF)
-and to VDD beside the latch input gates (1.5 fF). XP and XN differ by 0.07 fF.
+At ss_cold each femtofarad on XP and XN costs about 9 ps, and the row would only just be met
+with no wiring at all on them. Taking the wiring off QP and QN together gives 452.2 ps there,
+and off CS 478.6 ps. The layout alone cannot close the row, so the preamplifier and latch must
+be sized again for these loads.
+
+## Planted fault
+
+tests/faults/trim_unit_wrong_bit.patch changes one digit of the script's bit table, so the
+bit 0 unit of each trim array is drawn on bit 1. The faults check plants it in a copy, draws
+the GDS again with `make layout` and expects LVS to fail, which it did (the output above).
+A trim unit cannot be moved to XN on its own in this cut, because its gate is part of its
+row's poly line, so the slip that this script invites is a unit on the wrong code line.
+
+## Open points
+
+The lower corners beside the input pair are empty, about 9.5 um by 7 um on each side, because
+the trim rows moved from there to the top of the pair. Folding each trim array into its corner,
+with the drivers above it, is the next step for area.
