@@ -7,8 +7,10 @@ set tail_w 2.0
 set tail_l 0.15
 set unit_w 0.42
 set unit_l 0.16
-set switch_w 0.42
-set switch_l 0.15
+set equalizer_w 0.42
+set equalizer_l 0.15
+set reset_w 0.84
+set reset_l 0.15
 set latch_n_w 0.7
 set latch_n_l 0.15
 set diode_w 0.42
@@ -158,7 +160,10 @@ device driver_p336 sky130_fd_pr__pfet_01v8 {w 3.36 l 0.25 topc 0 botc 0}
 device driver_p168 sky130_fd_pr__pfet_01v8 {w 1.68 l 0.25 topc 0 botc 0}
 device driver_p84 sky130_fd_pr__pfet_01v8 {w 0.84 l 0.25 topc 0 botc 0}
 # gates on the spine are contacted by hand, like the trim rows
-device switch sky130_fd_pr__nfet_01v8 [dict create w $switch_w l $switch_l topc 0 botc 0 viasrc 0 viadrn 0]
+device equalizer sky130_fd_pr__nfet_01v8 [dict create w $equalizer_w l $equalizer_l topc 0 botc 0 viasrc 0 viadrn 0]
+# The reset has one contact in the middle of each strip. Strips of li along the whole 0.84 um
+# put another 0.05 fF on QP and QN.
+device reset sky130_fd_pr__nfet_01v8 [dict create w $reset_w l $reset_l diffcov 50 topc 0 botc 0 viasrc 0 viadrn 0]
 device latch_n sky130_fd_pr__nfet_01v8_lvt [dict create w $latch_n_w l $latch_n_l topc 0 botc 1 viasrc 0 viadrn 0]
 device diode sky130_fd_pr__nfet_01v8 [dict create w $diode_w l $diode_l topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]
 device latch_in sky130_fd_pr__pfet_01v8 [dict create w $latch_in_w l $latch_in_l topc 0 botc 0]
@@ -323,18 +328,21 @@ wire metal1 0.14 [expr {-2 * $tail_pitch}] $cs_top 0 $cs_top
 # latch: equalizer and reset sit on the spine above the trim rows, like two more rows
 set equalizer_y [expr {[array_row_y 3] + 0.25}]
 set reset_y [expr {$equalizer_y + $row_pitch}]
-set strip [expr {($switch_l + 0.29) / 2.0}]
-foreach y [list $equalizer_y $reset_y] {
-    place switch $inner_x $y 90
-    spine_contact [expr {$inner_x - 0.21}] $y $switch_l
-}
+# equalizer, reset and latch pair are all 0.15 um long, so one strip offset serves the three
+set strip [expr {($equalizer_l + 0.29) / 2.0}]
+place equalizer $inner_x $equalizer_y 90
+spine_contact [expr {$inner_x - $equalizer_w / 2.0}] $equalizer_y $equalizer_l
+# the wider reset grows away from the spine, its diffusion ending where the others do
+set reset_x [expr {$spine_x - 0.275 - $reset_w / 2.0}]
+place reset $reset_x $reset_y 90
+spine_contact [expr {$reset_x - $reset_w / 2.0}] $reset_y $reset_l
 
 # ground: the tail's ground strip rises past the diode to the latch pair's source strip, which
 # goes on to the substrate ring; the reset's source has its own way out to the ring
 set pair_latch_y 8.3
 set vss_x -2.6
 rect metal1 [expr {-$tail_pitch - 0.115}] [expr {$tail_top - 0.1}] [expr {-$tail_pitch + 0.115}] [expr {$pair_latch_y - $strip + 0.115}]
-rect locali $vss_x [expr {$reset_y - $strip - 0.085}] [expr {$inner_x - 0.2}] [expr {$reset_y - $strip + 0.085}]
+rect locali $vss_x [expr {$reset_y - $strip - 0.085}] $reset_x [expr {$reset_y - $strip + 0.085}]
 mcon $vss_x [expr {$reset_y - $strip}]
 
 # latch pair on the axis: XNLP's gate pad faces out, its source shares one ground strip with XNLN
