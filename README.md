@@ -126,11 +126,11 @@ runs/core-layout, which ended SIGNOFF OPEN:
 | DRC, KLayout and Magic | no violation |
 | LVS | 103 devices and 12 ports match |
 | size | 23.16 um by 23.14 um (535.92 um2) |
-| wiring on XP and on XN | 6.80 and 6.80 fF (extracted) |
-| wiring on CS, QP and QN | 8.40, 4.78 and 4.84 fF (extracted) |
-| core_decision, CLKI to QP or QN, at most 430 ps | tt 358.0, ss_cold 486.6, ff_hot 279.5 ps (extracted) |
+| wiring on XP and on XN | 6.81 and 6.81 fF (extracted) |
+| wiring on CS, QP and QN | 8.40, 4.80 and 4.85 fF (extracted) |
+| core_decision, CLKI to QP or QN, at most 430 ps | tt 359.1, ss_cold 485.7, ff_hot 280.2 ps (extracted) |
 
-The decision time misses its row at ss_cold, where the schematic takes 351.5 ps; the row is on
+The decision time misses its row at ss_cold, where the schematic takes 350.1 ps; the row is on
 the pending list. The whole-detector benches of signoff/droop.toml still simulate the schematic
 of fd_core.
 

@@ -1,6 +1,7 @@
 # Drawn core, second cut
 
-Runs of 2026-12-26 on the layout as committed with this file. The GDS comes from `make layout`
+Runs of 2026-12-26 on the second cut as first committed, with 0.42 um reset devices (the last
+section covers the wider reset). The GDS comes from `make layout`
 and everything else from
 
     signoff run -v -j 2 signoff/core.toml
@@ -103,3 +104,68 @@ row's poly line, so the slip that this script invites is a unit on the wrong cod
 The lower corners beside the input pair are empty, about 9.5 um by 7 um on each side, because
 the trim rows moved from there to the top of the pair. Folding each trim array into its corner,
 with the drivers above it, is the next step for area.
+
+## Reset devices at 0.84 um
+
+The latch reset devices XRP and XRN are now 0.84 um wide in the schematic, while the equalizer
+devices XEP and XEN stay at 0.42 um. Each reset is drawn as one 0.84 um finger on its row of the
+spine. Its diffusion ends 0.275 um short of the spine like the other rows and grows outward by
+0.42 um, under the VSS riser, so no other shape moved and the cell is still 23.16 um by
+23.14 um (535.92 um2). Each reset strip has one contact in its middle (diffcov 50 in the kit's
+generator). A trial with li along the whole strips put 4.84 fF on QP and 4.90 fF on QN
+(extracted, `signoff extract signoff/core.toml fd_core`), against 4.80 and 4.85 fF with the
+single contacts.
+
+The fault patch was regenerated against the new script, whose bit table moved down by five
+lines. The GDS comes from `make layout` and the rest from
+
+    signoff run -v -j 2 signoff/core.toml
+
+which again ended SIGNOFF OPEN on core_decision at ss_cold. Its checks printed:
+
+```
+PASS  lock         1 of 1 items passed, 0 s
+PASS  lvs          1 of 1 items passed, 1 s
+        pass fd_core: 103 devices and 12 ports match
+PASS  pex          1 of 1 items passed, 1 s
+        pass fd_core: 130.3 fF and 0 resistors of wiring in build/signoff/core/netlists/fd_core.spice
+PASS  drc          1 of 1 items passed, 5 s
+        pass fd_core: no violation
+OPEN  spec         1 of 2 items passed, 7 s
+        fail core_decision: 485.652 ps (at most 430) at ss_cold; 3 values from 280.21 to 485.65, 1 outside
+PASS  faults       1 of 1 items passed, 2 s
+        pass trim_unit_wrong_bit: caught by lvs:fd_core: nfet_01v8_lvt: 12 in the layout, 14 in the schematic (parallel ones as one); ...
+figures: fd_core.area_um2=535.92 fd_core.wiring_fF=130.31 spec.core_decision=485.65
+SIGNOFF OPEN core (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
+```
+
+Wiring per node, summed as above from the extracted netlist of this run:
+
+| Node | 0.84 um reset (fF) | second cut (fF) |
+|---|---|---|
+| XP | 6.81 | 6.80 |
+| XN | 6.81 | 6.80 |
+| CS | 8.40 | 8.40 |
+| QP | 4.80 | 4.78 |
+| QN | 4.85 | 4.84 |
+
+XP and XN differ by 0.003 fF and QP and QN by 0.06 fF, as before. The longer reset gate and
+drain strip add 0.01 fF to XP and XN and 0.02 fF to QP and QN.
+
+Decision time at 5 mV on the same bench, extracted from this run and schematic from
+`signoff sim signoff/core.toml core --corner tt,ss_cold,ff_hot --schematic`:
+
+| Corner | extracted (ps) | schematic (ps) | decisions | wrong | input at the edges (mV) |
+|---|---|---|---|---|---|
+| tt | 359.1 | 262.5 | 8 | 0 | 4.98 |
+| ss_cold | 485.7 | 350.1 | 8 | 0 | 4.98 |
+| ff_hot | 280.2 | 211.7 | 8 | 0 | 4.98 |
+
+The wider reset moves the decision by about 1 ps at each corner, and the row is still missed at
+ss_cold, by 56 ps. The hand runs above were repeated on the sign-off decks of this layout, extracted:
+
+| Netlist | tt (ps) | ss_cold (ps) |
+|---|---|---|
+| extracted | 359.1 | 485.7 |
+| without the wiring on XP and XN | 316.7 | 424.2 |
+| without any wiring | 278.4 | 379.4 |
