@@ -161,8 +161,9 @@ Decision time at 5 mV on the same bench, extracted from this run and schematic f
 | ss_cold | 485.7 | 350.1 | 8 | 0 | 4.98 |
 | ff_hot | 280.2 | 211.7 | 8 | 0 | 4.98 |
 
-The wider reset moves the decision by about 1 ps at each corner, and the row is still missed at
-ss_cold, by 56 ps. The hand runs above were repeated on the sign-off decks of this layout, extracted:
+The wider reset moves the decision by about 1 ps at each corner, and the row is still missed
+at ss_cold, by 56 ps. The hand runs above were repeated on the sign-off decks of this layout,
+extracted:
 
 | Netlist | tt (ps) | ss_cold (ps) |
 |---|---|---|
