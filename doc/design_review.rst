@@ -171,3 +171,73 @@ drivers run from VCORE, so no deselected gate sees drive while disabled. The ban
 forced closed while DIVEN is low, and keepers hold the open bank plates at TAP. The latch input
 pair became standard VT for leakage. Cases R5, R9, C1 and the trim rows were run again after
 these changes. The runs are named above.
+
+Review of the first cut
+-----------------------
+
+The first cut, with every block on the schematic, was read once more against the specification
+and the plan of the next work. The cases below name the fix that the design now carries and the
+row or run that covers each. Figures on the drawn core are extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Every whole-detector bench simulated the 1.03 us wake-up, so CI took 57 minutes and
+       12,907 s of CPU on 8 cores, about 110 minutes on 2 cores.
+     - high
+     - Only the wake bench simulates the wake-up, with steps of up to 200 ps during the count
+       and of at most 50 ps from four cycles before the first decision. The decide, threshold
+       and power benches start running, with fd_ctrl's flops set by .ic to the state that the
+       RTL's count leaves and checked at the first and last edges; the disabled bench starts
+       disabled. A CPU budget for each bench.
+     - runs ci-time (budget, and the CI run with the drawn core) and wake-step.
+   * - F2
+     - The trim step spread 1.82 times from ss_cold to ff_hot, and the law sat about 1.25 mV
+       positive at ss_cold, so trim_range and trim_step both missed.
+     - high
+     - Exchanging INP and INN placed the offset in the input network (the kick through Ct and
+       the 50 Ohm VCORE source, and Cref larger than the tap at code 0) and in the input common
+       mode at the ends of the law. The CS precharge goes through an NMOS diode, two centring
+       units move the law by one LSB, and the units are nfet_01v8_lvt, whose step spreads 1.68
+       times. The carry step was within 2% of the average step before and after.
+     - trim_range met; trim_step missed after three attempts (run core-sizing), on the pending
+       list with its analysis: the input pair runs in strong inversion, and I/gm spreads about
+       1.9 times.
+   * - F3
+     - Kickback 5.12 mV at ff_hot on the schematic, against 5 mV extracted.
+     - high
+     - CS is precharged to about VDD - Vtn instead of VDD, which still holds the pair off
+       while XP and XN precharge.
+     - kickback row on the extracted core (run ci-time); run core-sizing for the sweep of
+       the precharge level.
+   * - F4
+     - The delay at ss_cold was 671 ps on the schematic with no measured latch time constant,
+       16% under 800 ps before any wiring.
+     - medium
+     - Latch bench and row latch_time_constant. The drawn core's wiring cost about 100 ps at
+       ss_cold, which the 8 um tail switch, the 6 um CLKI driver and low-VT NMOS at the SR
+       latch's inputs bought back.
+     - delay row on the extracted core (run ci-time). The latch time constant is missed at
+       ss_cold on the extracted core and stands on the pending list.
+   * - F5
+     - The crossings of the specification's ranges were never run.
+     - medium
+     - benches/crossings.toml and make crossings: each block's shortest bench at ss, -20 C and
+       1.62 V; ff, 110 C and 1.62 V; ss with low R and C; ff with high R and C.
+     - run crossings.
+   * - F8
+     - Once fd_core is drawn its extraction is simulated, so a fault in its schematic alone
+       changes nothing, and a layout fault needs the GDS drawn again.
+     - high
+     - The circuit fault is in fd_srlatch, which stays schematic: the DROOP pull-up drawn
+       1.8 um long instead of 0.18 um, caught by the delay row. The layout fault is a patch to
+       layout/fd_core.tcl that draws the bit-0 trim unit on bit 1, with make layout as its
+       build step, caught by LVS. XP, XN and CS are labelled in the top cell.
+     - the [[fault]] entries of signoff/droop.toml and signoff/core.toml (run ci-time).

@@ -138,3 +138,14 @@ core's decision took 588.7 ps at ss_cold against 430 ps (extracted, first cut). 
 cut each trim row shares one poly line contacted once on a metal2 spine above the input drains,
 which brings XP and XN to 6.80 fF each. The core then takes 486.6 ps at ss_cold (extracted, run
 core-layout), still over the row.
+
+Latch outputs not cleared at ss_cold
+------------------------------------
+On the extracted second cut the trim law at ss_cold came out in a pattern of four codes, with
+steps of 1.3, 0.3, 1.3 and 2.3 mV, and a fresh search of codes 0 to 6 gave another pattern, so
+the trip depended on the decisions before it. QP and QN each carry 4.8 fF of wiring there, and
+the minimum reset devices left them at 26 and 59 mV at the next clock edge (latch bench deck at
+ss_cold), an imbalance that the latch starts from. With the reset devices at 0.84 um they are at
+2.4 and 3.1 mV, and both searches give the same steps, 1.1 to 1.4 mV (extracted netlist with the
+reset devices widened by hand, trimlaw bench and a fresh search at ss_cold). The delay at ss_cold
+grew by 21 ps, to 726 ps, in that netlist.
