@@ -16,7 +16,7 @@ XMNB NS CLKEN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 * drives CLKI on the decision edge, about 25 fF with the 8 um tail and the drawn core's
 * wiring; 0.18 um length because at 0.15 um the buffer leaked 0.39 uA at ff_hot while
 * disabled, almost all of it here
-XMPI CLKI NB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPI CLKI NB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * falling CLKI only has to land early in the 1 ns reset phase, kept small to unload NB
 XMNI CLKI NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
