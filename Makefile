@@ -46,8 +46,8 @@ doc/fd_core_layout.png: build/layout/fd_core.gds tools/layout_png.py
 
 layout-png: doc/fd_core_layout.png
 
-signoff:
-	signoff run signoff/droop.toml
+signoff: layout build-netlist
+	for config in signoff/droop.toml signoff/core.toml; do signoff run $$config || exit 1; done
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI;
 # runs/crossings.md records what it printed

@@ -45,59 +45,68 @@ preamplifier outputs start regeneration and, while they are high, hold the latch
 
 After EN rises, fd_ctrl synchronizes it, powers the divider (DIVEN), selects the tap and the Cb
 bank, and then counts 512 cycles before it starts the comparator clock, so the tap has settled
-when the first decision is made. The wake-up time is therefore 1027.6 ns at 500 MHz (schematic,
+when the first decision is made. The wake-up time is therefore 1027.6 ns at 500 MHz (extracted,
 wake bench, in the CI run named under Results), and DROOP stays low until then. The logic's own
 clock stops once the comparator clock runs, so no flop toggles in steady operation, and none
 toggles while disabled.
 
 ## Results
 
-Every figure below is schematic: the blocks simulated from their SPICE subcircuits with junction
-areas and estimated wire loads, no layout. All come from one run: `.ci/run` on a clean clone of
-commit ecf3aaa on 2026-12-25, which ended SIGNOFF OPEN (run ci-time). Limits are the
-specification's; the last two rows are the project's own. Each corner shows the worst value that
-the run printed there; "-" is a corner that the row does not name.
+All figures below come from one run: `.ci/run` on a clean clone of commit 45d7f58 on
+2026-12-26, which ended SIGNOFF OPEN for both configurations (run ci-time). A figure tagged
+extracted comes from a bench that simulates the drawn fd_core from its extraction (capacitance
+only) with the other blocks from their schematics; one tagged schematic involves no drawn block.
+Limits are the specification's, and the rows below the line are the project's own. Each corner
+shows the worst value that the run printed there; "-" is a corner that the row does not name.
 
-| Row | Limit | tt | ss_cold | ff_hot | Verdict |
-|---|---|---|---|---|---|
-| function_tt: wrong decisions, whole detector, trimmed, +-5 mV with 300 mV overloads | at most 0 | 0 | - | - | met |
-| decisions: the same at every corner | at most 0 | 0 | 0 | 0 | met |
-| threshold: worst trip error of the 16 codes, DC and fast step, at VCORE (mV) | at most 15 | 1.65 | 1.38 | 2.50 | met |
-| delay: clock edge to DROOP into a buffer, 5 mV at the tap (ps) | at most 800 | 482.6 | 671.2 | 379.8 | met |
-| delay_stretch (stretch, gates nothing) (ps) | at most 500 | 482.6 | 671.2 | 379.8 | missed at ss_cold |
-| offset_sigma: offset before trim, sigma of 30 samples (mV) | at most 6 | 3.52 | - | - | met |
-| residual_offset: offset after the trim search, worst of 10 samples (mV) | at most 2 | 0.79 | 0.62 | 0.90 | met |
-| trim_range: weaker side of the trim range (mV) | at least 18 | 26.88 | 17.79 | 32.13 | missed at ss_cold, pending |
-| trim_step: largest step between adjacent trim codes (mV) | at most 2.2 | 1.96 | 1.38 | 2.42 | missed at ff_hot, pending |
-| kickback: peak disturbance at TAP (mV) | at most 5 | 3.88 | 2.97 | 5.12 | missed at ff_hot, pending |
-| power at 500 MS/s (uW) | at most 360 | 263.1 | - | - | met |
-| disabled_current, clock running (uA) | at most 1 | - | - | 0.123 | met |
-| noise_stretch: input-referred noise (stretch) (mV) | at most 0.8 | 0.54 | 0.46 | 0.63 | met |
-| model_delay: regeneration model against transistors (%) | at most 15 | not built | | | pending |
-| logic_bench, logic_setup, logic_hold, logic_route | as specified | not built | | | pending |
-| wake_decisions: wrong or early among the first eight decisions after enable, codes 0 and 15 | at most 0 | 0 | 0 | 0 | met |
-| disabled_current_low_vdd: VDD 1.62 V, VCORE 1.98 V (uA) | at most 1 | - | - | 0.090 | met |
+| Row | Limit | tt | ss_cold | ff_hot | Tag | Verdict |
+|---|---|---|---|---|---|---|
+| function_tt: wrong decisions, whole detector, trimmed, +-5 mV with 300 mV overloads | at most 0 | 0 | - | - | extracted | met |
+| decisions: the same at every corner | at most 0 | 0 | 0 | 0 | extracted | met |
+| threshold: worst trip error of the 16 codes, DC and fast step, at VCORE (mV) | at most 15 | 1.87 | 1.19 | 2.44 | extracted | met |
+| delay: clock edge to DROOP into a buffer, 5 mV at the tap (ps) | at most 800 | 493.3 | 706.7 | 376.2 | extracted | met |
+| delay_stretch (stretch, gates nothing) (ps) | at most 500 | 493.3 | 706.7 | 376.2 | extracted | missed at ss_cold |
+| offset_sigma: offset before trim, sigma of 30 samples (mV) | at most 6 | 4.70 | - | - | extracted | met |
+| residual_offset: offset after the trim search, worst of 10 samples (mV) | at most 2 | 0.84 | 0.59 | 1.11 | extracted | met |
+| trim_range: weaker side of the trim range (mV) | at least 18 | 27.22 | 18.61 | 34.02 | extracted | met |
+| trim_step: largest step between adjacent trim codes (mV) | at most 2.2 | 1.88 | 1.49 | 2.44 | extracted | missed at ff_hot, pending after three attempts |
+| kickback: peak disturbance at TAP (mV) | at most 5 | 3.54 | 2.55 | 4.82 | extracted | met |
+| power at 500 MS/s (uW) | at most 360 | 313.9 | - | - | extracted | met |
+| disabled_current, clock running (uA) | at most 1 | - | - | 0.124 | extracted | met |
+| noise_stretch: input-referred noise (stretch) (mV) | at most 0.8 | 0.55 | 0.46 | 0.65 | schematic preamplifier, extracted integration time | met |
+| model_delay: regeneration model against transistors (%) | at most 15 | not built | | | | pending |
+| logic_bench, logic_setup, logic_hold, logic_route | as specified | not built | | | | pending |
+| wake_decisions: wrong or early among the first eight decisions after enable, codes 0 and 15 | at most 0 | 0 | 0 | 0 | extracted | met |
+| disabled_current_low_vdd: VDD 1.62 V, VCORE 1.98 V (uA) | at most 1 | - | - | 0.091 | extracted | met |
+| latch_time_constant: growth of QP - QN from 20 to 200 mV, 1 mV input (ps) | at most 60 | 43.5 | 68.0 | 36.9 | extracted | missed at ss_cold, pending |
+| divider_ratio_code0 and code15: sigma of the tap ratio, 30 samples (%) | at most 0.06 | 0.030, 0.030 | - | - | schematic | met |
+| core_decision (signoff/core.toml): CLKI to QP or QN at 5 mV (ps) | at most 430 | 354.1 | 478.8 | 278.2 | extracted | missed at ss_cold, pending |
 
-The wake-up time from EN to the first comparator clock is 1027.6 ns at every corner (schematic,
-wake bench, wake_ns in the same run). Runs of single benches at the corners, with the lines
-that they printed, are in runs/ (corners, max-step, wake-step, latch-input-pair,
-mismatch-reset), and the CPU and wall time of each bench in the CI run in runs/ci-time. Since
-that run the whole-detector benches other than wake start in their running state (see below).
-Their figures from single runs at tt and at the far corners are in runs/ci-time. They make the
-same decisions, and differ from the table by at most 0.03 mV in trip error and 0.5% in power
-and disabled current.
+The wake-up time from EN to the first comparator clock is 1027.6 ns at every corner (extracted,
+wake_ns of the wake bench in the same run), and the first decisions see at least 3.95 mV of the
+5 mV that the wake bench sets. The trim step misses at ff_hot because the step follows I/gm of
+the input pair, which runs in strong inversion and spreads about 1.9 times from ss_cold to
+ff_hot; runs core-sizing holds the three attempts and the analysis. The latch time constant
+and the core's decision time miss at ss_cold on the drawn core, whose latch outputs carry
+4.8 fF of wiring each; the whole delay keeps 12% of margin to its row.
 
+Runs of single benches, with the lines that they printed, are in runs/: core-sizing (the
+systematic offset, the kickback and the trim window, and the divider's mismatch run),
+core-layout (the drawn core), crossings, wake-step, max-step, corners (the first cut),
+latch-input-pair and mismatch-reset. runs/ci-time gives the CPU and wall time of each bench.
 Rows that are missed or not built yet are listed in signoff/pending with their reason, and CI
 prints that list.
 
 ## Sign-off
 
 The project needs `signoff`, the workplace's sign-off tool, on the PATH, together with ngspice
-45, Yosys with read_slang and the sky130A kit under PDK_ROOT. `signoff run
-signoff/droop.toml` runs every bench at the corners and samples of the specification and holds
-each figure to its row. Only a run whose last line is SIGNOFF PASS is signed off. A last line of
-SIGNOFF OPEN means that everything that failed is on the pending list, which is the state of
-this first cut.
+45, Yosys with read_slang, Magic, Netgen, KLayout and the sky130A kit under PDK_ROOT. There are
+two configurations. `signoff run signoff/droop.toml` runs every bench at the corners and samples
+of the specification and holds each figure to its row, with fd_core simulated from its
+extraction; `signoff run signoff/core.toml` checks the drawn core alone (DRC, LVS, extraction and
+its decision time). `make layout` must draw the core first. Only a run whose last line is
+SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is on
+the pending list, which is the state of the design now.
 
 ## Drawn core
 
@@ -118,8 +127,8 @@ the PMOS.
 
 signoff/core.toml checks the drawing on its own: DRC in the kit's KLayout deck and in Magic's
 full rules, LVS, extraction, the core's decision time at 5 mV on the extracted netlist
-(benches/core.sp), and a planted layout fault that LVS must catch. Its last run is recorded in
-runs/core-layout, which ended SIGNOFF OPEN:
+(benches/core.sp), and a planted layout fault that LVS must catch. In the CI run named under
+Results it ended SIGNOFF OPEN; runs/core-layout records the layout's own runs:
 
 | Check or figure | Result |
 |---|---|
@@ -128,11 +137,12 @@ runs/core-layout, which ended SIGNOFF OPEN:
 | size | 23.16 um by 23.14 um (535.92 um2) |
 | wiring on XP and on XN | 6.81 and 6.81 fF (extracted) |
 | wiring on CS, QP and QN | 8.40, 4.80 and 4.85 fF (extracted) |
-| core_decision, CLKI to QP or QN, at most 430 ps | tt 359.1, ss_cold 485.7, ff_hot 280.2 ps (extracted) |
+| core_decision, CLKI to QP or QN, at most 430 ps | tt 354.1, ss_cold 478.8, ff_hot 278.2 ps (extracted, CI run) |
 
-The decision time misses its row at ss_cold, where the schematic takes 350.1 ps; the row is on
-the pending list. The whole-detector benches of signoff/droop.toml still simulate the schematic
-of fd_core.
+The decision time misses its row at ss_cold; the row is on the pending list. The bench drives
+CLKI through the real clock buffer, so the 8 um CLKI driver of the CI run gives 478.8 ps there
+against the 485.7 ps of the layout's own run (runs core-layout). Every bench of signoff/droop.toml that holds fd_core simulates this
+extraction, at every corner.
 
 Only the wake bench simulates the 512-cycle wake-up. The decide, threshold and power benches
 start the whole detector running: EN is high from the start, and an .ic on the master node of
@@ -149,14 +159,15 @@ that the RTL gives.
 
 | Command | Does |
 |---|---|
-| `make run` | the whole detector at tt, started running, on a 44 ns droop record; prints its progress and when DROOP asserted, and writes build/demo.png |
+| `make run` | the whole detector at tt, on the schematic, started running, on a 44 ns droop record; prints its progress and when DROOP asserted, and writes build/demo.png |
 | `make test` | the pytest cases of the measurement code, the bench rig and the netlist writer |
 | `make netlist` | synthesizes rtl/fd_ctrl.sv and writes the gate netlist ip/fd_ctrl.sp and the .ic lines of its running state, benches/running_state.sp |
 | `make layout` | draws fd_core into build/layout/fd_core.gds |
 | `make layout-png` | renders doc/fd_core_layout.png from that GDS |
-| `make signoff` | the whole sign-off |
+| `make signoff` | the whole sign-off, both configurations |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (run crossings) |
 | `signoff run signoff/core.toml` | DRC, LVS, extraction and the decision time of the drawn core, after `make layout` |
-| `.ci/run` | what CI runs: Python packages, the fd_ctrl netlist, the tests and the sign-off |
+| `.ci/run` | what CI runs: Python packages, the fd_ctrl netlist, the drawn core, the tests and the sign-off of every configuration in signoff/ |
 
 A single bench at one corner runs with `signoff sim signoff/droop.toml BENCH --corner tt`.
 

@@ -14,6 +14,42 @@ wake six (two codes at three corners), offset and trim thirty, and power and dis
 The plan's budget is the CPU per run in the table of Fogbank-Droop architecture, section
 Verification, and a whole run within 30 minutes on 8 cores.
 
+## CI run with the drawn core: commit 45d7f58
+
+`.ci/run` on a clean clone of commit 45d7f58 with an empty HOME, on 2026-12-26: it built the
+fd_ctrl netlist and the layout of fd_core, passed the 96 pytest cases, and ended SIGNOFF OPEN
+for both configurations (core.toml, then droop.toml) with exit 0, every failing item on the
+pending list. Both planted faults were caught. Wall time 14 min 32 s, user CPU 5508 s and
+system CPU 74 s for the whole script (`/usr/bin/time -v`), with `signoff run -j 8`. Every bench
+that holds fd_core simulated its extraction. This is the run that the README's table of results
+names.
+
+| Bench | Runs | Longest run, wall (s) | Largest CPU of one run (s) | CPU of all runs (s) |
+|---|---|---|---|---|
+| core | 3 | 1 | 2 | 5 |
+| decide | 3 | 163 | 162 | 480 |
+| delay | 6 | 15 | 15 | 79 |
+| disabled | 1 | 138 | 138 | 138 |
+| divider | 14 | 0 | 0 | 4 |
+| kickback | 3 | 3 | 4 | 10 |
+| latch | 3 | 4 | 4 | 10 |
+| noise | 3 | 1 | 2 | 4 |
+| offset | 30 | 18 | 18 | 401 |
+| power | 1 | 39 | 40 | 40 |
+| threshold | 3 | 321 | 320 | 926 |
+| trim | 30 | 16 | 16 | 361 |
+| trimlaw | 3 | 109 | 109 | 308 |
+| wake | 6 | 507 | 507 | 2703 |
+
+The benches took 5469 s of CPU in all, against the 7200 s for everything; delay runs six times
+because the planted SR latch fault reruns it at every corner. The divider bench runs thirty
+times, but most of its runs end within the sampler's second and are not counted. The wake bench
+took 2703 s, more than the 2520 s of its budget below, and is the one to watch. Against the
+budget per bench the others are inside it, and the whole run is inside 30 minutes on 8 cores.
+On 2 cores the same CPU would take at least 46 minutes. The model, the logic
+bench and flow and two more planted faults are still to come, and the budget below leaves them
+about 1700 s.
+
 ## Single benches with the running-state start
 
 Since commit ecf3aaa the decide, threshold and power benches start the whole detector in its
