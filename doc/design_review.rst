@@ -197,7 +197,8 @@ row or run that covers each. Figures on the drawn core are extracted.
        and power benches start running, with fd_ctrl's flops set by .ic to the state that the
        RTL's count leaves and checked at the first and last edges; the disabled bench starts
        disabled. A CPU budget for each bench.
-     - runs ci-time (budget, and the CI run with the drawn core) and wake-step.
+     - runs ci-time and wake-step. The CI run with the drawn core took 14.5 minutes on 8 cores
+       and 5469 s of bench CPU.
    * - F2
      - The trim step spread 1.82 times from ss_cold to ff_hot, and the law sat about 1.25 mV
        positive at ss_cold, so trim_range and trim_step both missed.
@@ -207,31 +208,33 @@ row or run that covers each. Figures on the drawn core are extracted.
        mode at the ends of the law. The CS precharge goes through an NMOS diode, two centring
        units move the law by one LSB, and the units are nfet_01v8_lvt, whose step spreads 1.68
        times. The carry step was within 2% of the average step before and after.
-     - trim_range met; trim_step missed after three attempts (run core-sizing), on the pending
-       list with its analysis: the input pair runs in strong inversion, and I/gm spreads about
-       1.9 times.
+     - trim_range met, 18.61 mV at ss_cold extracted; trim_step missed after three attempts,
+       2.44 mV at ff_hot extracted (runs core-sizing and ci-time), on the pending list with its
+       analysis: the input pair runs in strong inversion, and I/gm spreads about 1.9 times.
    * - F3
      - Kickback 5.12 mV at ff_hot on the schematic, against 5 mV extracted.
      - high
      - CS is precharged to about VDD - Vtn instead of VDD, which still holds the pair off
        while XP and XN precharge.
-     - kickback row on the extracted core (run ci-time); run core-sizing for the sweep of
-       the precharge level.
+     - kickback row, 4.82 mV at ff_hot extracted (run ci-time); run core-sizing for the
+       sweep of the precharge level.
    * - F4
      - The delay at ss_cold was 671 ps on the schematic with no measured latch time constant,
        16% under 800 ps before any wiring.
      - medium
-     - Latch bench and row latch_time_constant. The drawn core's wiring cost about 100 ps at
-       ss_cold, which the 8 um tail switch, the 6 um CLKI driver and low-VT NMOS at the SR
-       latch's inputs bought back.
-     - delay row on the extracted core (run ci-time). The latch time constant is missed at
-       ss_cold on the extracted core and stands on the pending list.
+     - Latch bench and row latch_time_constant. The 8 um tail switch, the 8 um CLKI driver
+       and low-VT NMOS at the SR latch's inputs bought back what the drawn core's wiring cost,
+       and wider latch reset devices clear QP and QN before each edge.
+     - delay row, 706.7 ps at ss_cold extracted, 12% under 800 ps (run ci-time). The latch
+       time constant, 68.0 ps at ss_cold extracted, and the core's own decision time stand on
+       the pending list.
    * - F5
      - The crossings of the specification's ranges were never run.
      - medium
      - benches/crossings.toml and make crossings: each block's shortest bench at ss, -20 C and
        1.62 V; ff, 110 C and 1.62 V; ss with low R and C; ff with high R and C.
-     - run crossings.
+     - run crossings: every block works at every crossing; the latch time constant misses
+       at the two slow ones as at ss_cold, on the same pending row.
    * - F8
      - Once fd_core is drawn its extraction is simulated, so a fault in its schematic alone
        changes nothing, and a layout fault needs the GDS drawn again.
@@ -240,4 +243,5 @@ row or run that covers each. Figures on the drawn core are extracted.
        1.8 um long instead of 0.18 um, caught by the delay row. The layout fault is a patch to
        layout/fd_core.tcl that draws the bit-0 trim unit on bit 1, with make layout as its
        build step, caught by LVS. XP, XN and CS are labelled in the top cell.
-     - the [[fault]] entries of signoff/droop.toml and signoff/core.toml (run ci-time).
+     - the [[fault]] entries of signoff/droop.toml and signoff/core.toml; in the CI run the
+       SR latch fault gave 911 ps at ss_cold and the layout fault failed LVS (run ci-time).
