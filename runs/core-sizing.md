@@ -183,3 +183,24 @@ row divider_ratio_code15, met on the schematic: 0.02992568 % (at most 0.06) at t
 
 Without mismatch the ratios lie 0.0024% (code 0) and 0.0004% (code 15) from 0.9 / 1.50 and
 0.9 / 1.95.
+
+## Sizing for the drawn core
+
+The first drawn core put 13.1 fF of wiring on XP and XN, and the second 6.8 fF (run
+core-layout). The schematic node is about 39 fF, so that wiring slows the integration and cuts
+the trim step in proportion. With 7 fF added to XP and XN in the schematic (and 4 fF to QP and
+QN), the committed design above took 744 ps in the delay bench at ss_cold with 9 fF and gave a
+range of 15.7 mV there. These changes followed, each tried first on that estimate and then on
+the extraction:
+
+| Change | Reason | Effect |
+|---|---|---|
+| tail switch 8 um instead of 5 um | speed with the wiring | about 50 ps off the delay at ss_cold with 9 fF a node |
+| trim units 0.16 um long instead of 0.15 um | keep the range once extracted | range 19.3 mV at ss_cold with 7 fF a node, 18.61 mV extracted |
+| low-VT NMOS on QP and QN in the SR latch | speed | about 30 ps off the rising DROOP edge at ss_cold |
+| CLKI driver 6 um and NAND stack 4 um, then CLKI driver 8 um | speed with the 8 um tail and the CLKI wiring | 751 to 705 ps at ss_cold, extracted; then 726 to 707 ps once the reset devices were widened |
+| latch reset devices 0.84 um | QP and QN left at 26 and 59 mV at the next edge | the trim law regular again, 21 ps more delay |
+
+The figures of the design as it stands are those of the CI run in runs/ci-time and the README:
+delay 706.7 ps, trim range 18.61 mV, trim step 2.44 mV and kickback 4.82 mV at their worst
+corners, all extracted.
