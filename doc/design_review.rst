@@ -245,3 +245,13 @@ row or run that covers each. Figures on the drawn core are extracted.
        build step, caught by LVS. XP, XN and CS are labelled in the top cell.
      - the [[fault]] entries of signoff/droop.toml and signoff/core.toml; in the CI run the
        SR latch fault gave 911 ps at ss_cold and the layout fault failed LVS (run ci-time).
+   * - N1
+     - Found while the wake bench was shortened: CLKEN, which one sky130_fd_sc_hd__dfrtn_1
+       drives into the clock buffer, the SR latch, the clock gate and 8 fF of wire, reaches
+       only 1.29 V of 1.62 V at ss_cold 1 ns after the edge that sets it, at the first
+       comparator clock.
+     - low
+     - None yet. The comparator clock still starts at the edge that the RTL gives, and the
+       first eight decisions are right at every corner; a buffer on CLKEN belongs to the
+       logic's flow, which is still to come.
+     - wake_decisions row; run wake-step.
