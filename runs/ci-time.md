@@ -22,7 +22,9 @@ for both configurations (core.toml, then droop.toml) with exit 0, every failing 
 pending list. Both planted faults were caught. Wall time 14 min 32 s, user CPU 5508 s and
 system CPU 74 s for the whole script (`/usr/bin/time -v`), with `signoff run -j 8`. Every bench
 that holds fd_core simulated its extraction. This is the run that the README's table of results
-names.
+names. A second run, on a clean clone of commit 25e9189, which changes only records and docs,
+ended the same way with the same figures in 11 min 25 s and 4323 s of user CPU, with less else
+running on the machine; the table below is the first run's.
 
 | Bench | Runs | Longest run, wall (s) | Largest CPU of one run (s) | CPU of all runs (s) |
 |---|---|---|---|---|
