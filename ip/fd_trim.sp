@@ -35,7 +35,7 @@ XA4P TA4 TB4 VDD VDD sky130_fd_pr__pfet_01v8 w=6.72 l=0.25 ad=1.95 as=1.95 pd=14
 * unit cells, nfet_01v8_lvt 0.16 um long, so that the range keeps its margin at ss_cold
 * with the wiring of the drawn core on XP and XN; one unit moves the offset by one LSB
 * Low-VT units, because with them the step grows 1.68 times from ss_cold to ff_hot against
-* 1.88 times with nfet_01v8 units (trimlaw bench). The likely reason is that the off unit,
+* 1.88 times with nfet_01v8 units (runs core-sizing). The likely reason is that the off unit,
 * at Vgs near 0, takes more charge where VT is lowest, which offsets part of the spread
 * of I/gm in the input pair.
 * bit 0
