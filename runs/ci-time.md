@@ -24,7 +24,10 @@ system CPU 74 s for the whole script (`/usr/bin/time -v`), with `signoff run -j 
 that holds fd_core simulated its extraction. This is the run that the README's table of results
 names. A second run, on a clean clone of commit 25e9189, which changes only records and docs,
 ended the same way with the same figures in 11 min 25 s and 4323 s of user CPU, with less else
-running on the machine; the table below is the first run's.
+running on the machine. A third, on commit 5850a69 (a netlist comment and records since),
+ended the same way with the same figures in 13 min 11 s, 4987 s of user CPU for the script and
+4935 s in the benches, the wake bench 2574 s of it (sampled as below). The table below is the
+first run's.
 
 | Bench | Runs | Longest run, wall (s) | Largest CPU of one run (s) | CPU of all runs (s) |
 |---|---|---|---|---|
