@@ -13,6 +13,7 @@ module fd_ctrl_tb;
 
     logic        CLK = 1'b0;
     logic        EN;
+    logic        PORB;
     logic [3:0]  THR;
     wire         DIVEN;
     wire         CLKEN;
@@ -80,27 +81,44 @@ module fd_ctrl_tb;
     end
 
     // reference model
-    // falls counts the falling CLK edges since EN rose, and the expected outputs follow from it
+    // The logic runs while EN and PORB are both high. falls counts the falling CLK edges since
+    // the later of the two rose, and the expected outputs follow from it.
     int falls = 0;
 
+    function automatic bit enabled();
+        return EN === 1'b1 && PORB === 1'b1;
+    endfunction
+
     always @(negedge CLK)
-        if (EN === 1'b1)
+        if (enabled())
             falls++;
 
-    task automatic set_enable(input logic level);
-        if (level)
-            falls = 0;
-        else
+    task automatic set_inputs(input logic enable_level, input logic power_level);
+        bit was_enabled;
+
+        was_enabled = enabled();
+        if ((enable_level !== 1'b1 && EN !== enable_level) || (power_level !== 1'b1 && PORB !== power_level))
             enable_fall_time = $realtime;
-        EN = level;
+        EN   = enable_level;
+        PORB = power_level;
+        if (enabled() && !was_enabled)
+            falls = 0;
+    endtask
+
+    task automatic set_enable(input logic level);
+        set_inputs(level, PORB);
+    endtask
+
+    task automatic set_power(input logic level);
+        set_inputs(EN, level);
     endtask
 
     function automatic logic expected_diven();
-        return EN === 1'b1 && falls >= SYNC_EDGES;
+        return enabled() && falls >= SYNC_EDGES;
     endfunction
 
     function automatic logic expected_clken();
-        return EN === 1'b1 && falls >= CLKEN_EDGE;
+        return enabled() && falls >= CLKEN_EDGE;
     endfunction
 
     task automatic check_outputs(input string where);
@@ -127,10 +145,13 @@ module fd_ctrl_tb;
     endtask
 
     // outputs 0.1 ns after every CLK edge
+    // loading stands for the instant at which the supply comes up and the flops take a state
+    // of their own, so nothing is checked then
     bit sampling = 1'b0;
+    bit loading  = 1'b0;
 
     always @(CLK)
-        if (sampling) begin
+        if (sampling && !loading) begin
             string edge_name;
 
             if (CLK)
@@ -138,29 +159,33 @@ module fd_ctrl_tb;
             else
                 edge_name = "falling";
             #0.1;
-            check_outputs($sformatf("%s CLK edge, %0d falling edges after EN", edge_name, falls));
+            check_outputs($sformatf("%s CLK edge, %0d falling edges after the enable", edge_name, falls));
         end
 
     // edges of DIVEN and CLKEN
-    // Each must rise at the instant of a falling CLK edge and fall at the instant EN falls.
+    // Each must rise at the instant of a falling CLK edge and fall at the instant EN or PORB falls.
     always @(DIVEN)
-        if (DIVEN === 1'b1)
+        if (loading)
+            ;
+        else if (DIVEN === 1'b1)
             check_that($realtime == clock_fall_time && CLK === 1'b0,
                        "DIVEN rose away from a falling CLK edge");
         else if (DIVEN === 1'b0)
-            check_that($realtime == enable_fall_time, "DIVEN fell while EN stayed high");
+            check_that($realtime == enable_fall_time, "DIVEN fell while EN and PORB stayed high");
         else
             fail($sformatf("DIVEN went to %b", DIVEN));
 
     always @(CLKEN)
-        if (CLKEN === 1'b1) begin
+        if (loading)
+            ;
+        else if (CLKEN === 1'b1) begin
             check_that($realtime == clock_fall_time && CLK === 1'b0,
                        "CLKEN rose away from a falling CLK edge");
             check_that(falls == CLKEN_EDGE,
                        $sformatf("CLKEN rose on falling edge %0d after EN, expected %0d",
                                  falls, CLKEN_EDGE));
         end else if (CLKEN === 1'b0) begin
-            check_that($realtime == enable_fall_time, "CLKEN fell while EN stayed high");
+            check_that($realtime == enable_fall_time, "CLKEN fell while EN and PORB stayed high");
         end else begin
             fail($sformatf("CLKEN went to %b", CLKEN));
         end
@@ -241,16 +266,23 @@ module fd_ctrl_tb;
         check_outputs("0.1 ns after EN rose");
     endtask
 
-    // enable, then the whole count; the model's checks run at every edge
-    task automatic count_through();
+    // enable, or PORB rising with EN high, then the whole count; the model's checks run at
+    // every edge
+    task automatic count_through(input bit by_power = 1'b0);
         int clock_falls_before;
 
         clock_falls_before = logic_clock_falls;
-        enable_now();
+        if (by_power) begin
+            set_power(1'b1);
+            #0.1;
+            check_outputs("0.1 ns after PORB rose");
+        end else begin
+            enable_now();
+        end
         wait (falls == CLKEN_EDGE + 1);
         #0.5;
         check_that(logic_clock_falls - clock_falls_before == CLKEN_EDGE,
-                   $sformatf("the logic clock fell %0d times from EN to CLKEN, expected %0d",
+                   $sformatf("the logic clock fell %0d times up to CLKEN, expected %0d",
                              logic_clock_falls - clock_falls_before, CLKEN_EDGE));
     endtask
 
@@ -299,13 +331,47 @@ module fd_ctrl_tb;
         disable_now("running");
     endtask
 
+    // Power-up with EN high: EN follows the supply, and the flops come up in a state of their
+    // own while PORB is low. The state is loaded while CLK is low, so that the load makes no edge
+    // of the logic clock, and just before PORB falls. The whole count must follow once PORB rises.
+    localparam int POWER_UP_CYCLES = 20;
+
+    task automatic power_up(input string name, input logic [16:0] state);
+        phase = $sformatf("power-up with %s", name);
+        align(1'b0);
+        loading = 1'b1;
+        set_inputs(1'b1, 1'b1);
+        dut.enable_meta  = state[16];
+        dut.DIVEN        = state[15];
+        dut.settle_lfsr  = state[14:5];
+        dut.settle_match = state[4:2];
+        dut.settle_done  = state[1];
+        dut.CLKEN        = state[0];
+        #0.01;
+        set_power(1'b0);
+        #0.01;
+        loading = 1'b0;
+
+        repeat (POWER_UP_CYCLES) @(negedge CLK);
+        #0.5;
+        check_registers_clear("while PORB was low");
+        align(1'b0);
+        phase = $sformatf("count after a power-up with %s", name);
+        count_through(1'b1);
+
+        phase = $sformatf("running after a power-up with %s", name);
+        check_quiet(10);
+        align(1'b1);
+        disable_now("running");
+    endtask
+
     // tests
     initial begin
         // reset, from time 0 with EN low and the clock running
         $display("test reset");
         phase = "reset";
         THR = 4'd9;
-        set_enable(1'b0);
+        set_inputs(1'b0, 1'b0);
         sampling = 1'b1;
         #0.001;
         check_outputs("time 0");
@@ -313,6 +379,9 @@ module fd_ctrl_tb;
         #0.5;
         check_registers_clear("4 cycles after time 0");
         check_quiet(20);
+        align(1'b1);
+        set_power(1'b1);
+        check_quiet(5);
 
         // each code in turn, from disabled to the running state and back
         $display("test codes");
@@ -380,6 +449,16 @@ module fd_ctrl_tb;
         drop_during_count(511, 1'b1, 1'b0);
         drop_during_count(513, 1'b0, 1'b1);
         drop_during_count(513, 1'b1, 1'b0);
+
+        // power-up with EN high, from states that the flops can come up in
+        // {enable_meta, DIVEN, settle_lfsr, settle_match, settle_done, CLKEN}
+        $display("test power-up with the enable high");
+        THR = 4'd10;
+        power_up("every flop unknown", 17'bx);
+        power_up("CLKEN high and DIVEN low", {1'b0, 1'b0, 10'b0, 3'b0, 1'b0, 1'b1});
+        power_up("the LFSR locked at all ones", {1'b1, 1'b1, 10'h3ff, 3'b0, 1'b0, 1'b0});
+        power_up("settle_done high", {1'b0, 1'b0, 10'b0, 3'b0, 1'b1, 1'b0});
+        power_up("CLKEN high in a running state", {1'b1, 1'b1, 10'b0, 3'b0, 1'b1, 1'b1});
 
         finish_bench();
     end

@@ -103,4 +103,5 @@ def run():
     figure("trim_code", trim)
 
 
-main(run)
+if __name__ == "__main__":
+    main(run)
