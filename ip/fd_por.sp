@@ -1,4 +1,4 @@
-* fd_por: power-on reset, 3/5 of VDD compared with VREF, PORB released near 1.50 V
+* fd_por: power-on reset, 3/5 of VDD compared with VREF, PORB released near 1.49 V
 .subckt fd_por VREF PORB VDD VSS
 
 * divider, div3 = 3/5 of VDD
@@ -12,18 +12,20 @@ XPdiv3 div2 div2 div3 div3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=
 XPdiv2 div1 div1 div2 div2 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPdiv1 VSS VSS div1 div1 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-XCdiv5 VDD div4 sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 400 fF, large against the 4.5 fF of well and wire on each node
-XCdiv4 div4 div3 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XCdiv3 div3 div2 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XCdiv2 div2 div1 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XCdiv1 div1 VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XCdiv5 VDD div4 sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF, large against the 4.5 fF of well and wire on each node
+XCdiv4 div4 div3 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCdiv3 div3 div2 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCdiv2 div2 div1 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCdiv1 div1 VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XCbal4 VDD div4 sky130_fd_pr__cap_mim_m3_1 w=2.85 l=2.85 $ 4 x the node's load to VSS
-XCbal3 VDD div3 sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24 $ 1.5 x the load, input gates included; checked on a 1 us ramp at ss_cold
+XCbal3 VDD div3 sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ input gates included, leaving div3 0.9% high at ss_cold and 2% low at ff_hot on a 1 us ramp
 XCbal2 VDD div2 sky130_fd_pr__cap_mim_m3_1 w=1.1 l=1.1 $ 2/3 x the load; div1 would need 1 fF and goes without
 
 * tail
 * The gates sit on VREF, so the comparator has no current and cannot release PORB while
-* VREF is absent. The long stack draws 23 to 33 nA over the corners.
+* VREF is absent. The long stack draws 23 to 33 nA over the corners, which is all the
+* comparator keeps once PORB is high. In reset, okb adds the short stack (94 to 128 nA),
+* so that on a 1 us ramp PORB rises about 50 ns after VDD passes 1.50 V.
 XNtail1 tail VREF tail1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ l=15, because two l=20 in series fail the operating point at ss_cold
 XNtail2 tail1 VREF tail2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNtail3 tail2 VREF tail3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -36,26 +38,28 @@ XNtail9 tail8 VREF tail9 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.
 XNtail10 tail9 VREF tail10 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNtail11 tail10 VREF tail11 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNtail12 tail11 VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNboost1 tail VREF boost1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNboost2 boost1 VREF boost2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNboost3 boost2 VREF boost3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNboostsw boost3 okb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * comparator
 * sense rises once div3 is above VREF. While PORB is high, XNhys joins XNin, which lowers
-* the trip by about 45 mV at VDD.
+* the trip by 35 to 50 mV at VDD, and the boost dropping out adds about 10 mV more.
 XNin pairload div3 tail VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2 um2 for the offset, subthreshold at the tail current
 XNref sense VREF tail VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNhys hysd div3 tail VSS sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.7 of XNin, n Vt ln(1.7) at the tap
+XNhys hysd div3 tail VSS sky130_fd_pr__nfet_01v8 w=0.85 l=2 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 $ 0.85 of XNin, n Vt ln(1.85) at the tap
 XNhyssw hysd ok pairload VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPmir pairload pairload VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for headroom above the pair at 1.4 V, ss_cold
-XPout sense pairload VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCsense sense VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ holds sense low through a fast ramp, against the gate of XPuv
+XPmir pairload pairload VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for headroom above the pair at 1.4 V, ss_cold, and l=2 to halve the gate load on pairload
+XPout sense pairload VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * second stage, uv high in reset
-XPuv uv sense VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt, so it still beats the sink at VDD = 0.9 V, ss_cold; l=1 to keep its leakage low at ff_hot
-XNuv uv sense uvlimit VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNlimit1 uvlimit VREF limit1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink of 70 to 100 nA, on VREF like the tail
-XNlimit2 limit1 VREF limit2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNlimit3 limit2 VREF limit3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNlimit4 limit3 VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCuv uv VDD sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ uv follows VDD in a fast ramp
+* The sink only conducts while sense passes through the middle, so it can be strong. Once
+* released, the static current here is the leakage of XPuv.
+XPuv uv sense VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard Vt, as an lvt at l=0.5 leaks 57 nA at ff_hot once released
+XNuv uv sense uvlimit VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNlimit uvlimit VREF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink of 1.9 to 3.3 uA, on VREF like the tail
+XCuv uv VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ uv follows VDD in a fast ramp, and with VREF absent before the keeper can act
 
 * keeper
 * With VREF absent, sense drifts up and turns XPuv off, so uv needs its own pull-up. The
@@ -91,7 +95,7 @@ Cwpairload pairload VSS 1f
 Cwsense sense VSS 1f
 Cwuv uv VSS 1f
 Cwok ok VSS 1f
-Cwokb okb VSS 0.5f
+Cwokb okb VSS 1.5f
 CwPORB PORB VSS 1f
 
 * n-well of each divider PMOS, about 30 um2 at 120 aF/um2
