@@ -53,7 +53,7 @@ signoff: layout build-netlist
 # runs/crossings.md records what it printed
 JOBS ?= $(shell nproc)
 crossings:
-	signoff sim benches/crossings.toml divider latch kickback delay trim disabled -j $(JOBS) --out build/crossings
+	signoff sim benches/crossings.toml divider latch kickback delay trim disabled por -j $(JOBS) --out build/crossings
 
 # long droop records of the model at each corner, with the regeneration, offset and noise of one
 # run of the model, noise and trim benches; runs/droop-records.md records what it wrote

@@ -99,7 +99,7 @@ class Detector:
             if start == "running":
                 body += "\n".join(control.initial_conditions(self.netlist, self.registers, "{vdd}")) + "\n"
             includes = ("fd_top.sp",)
-            cells = LEAF_CELLS + ("fd_ctrl",)
+            cells = LEAF_CELLS + ("fd_ctrl", "fd_por")
         else:
             body = SOURCES + PINS + FRONT
             includes = ()
@@ -288,6 +288,19 @@ def trimmed_delays(name, amplitude, count=10):
     detector.rig.close()
     reached = np.min(np.array(signs) * (tap_input - trip))
     return rises, falls, reached, code
+
+
+def trimmed_trip(code):
+    """Trim code, and the tap input, VCORE and tap ratio at the trip of `code`, on the front."""
+    front = Detector("wake_front", whole=False)
+    front.set_threshold(code)
+    front.set_vcore(1.50 + 0.03 * code)
+    front.start()
+    trim, _ = front.trim_search()
+    tap_input, vcore = front.turn(span=0.015, steps=9)
+    ratio = front.ratio
+    front.rig.close()
+    return trim, tap_input, vcore, ratio
 
 
 def first_decision_edge(rtl_text=None):

@@ -1,32 +1,32 @@
-"""First decisions after a power-up with EN tied to VDD, at one threshold code.
+"""First decisions after a power-up with EN tied to VDD: the power start of the wake bench.
 
-VDD rises from 0 V over RAMP, and EN, the threshold and the trim pins rise with it. CLK comes from
+VDD rises from 0 V over the ramp, and EN, the threshold and the trim pins rise with it. CLK comes from
 a clock buffer on the same supply, while VCORE and VREF are up from the start. The tap sits 5 mV
 above its trimmed trip, so no decision is a droop. No initial condition is given, so the flops
-come up as the simulator finds them."""
+come up as the simulator finds them, and the count must run from the release of fd_ctrl's reset
+by fd_por."""
 
 from pathlib import Path
 
 import numpy as np
 
-from rig import CHANGE_PHASE, LEAF_CELLS, PERIOD, READ_PHASE, BenchError, Rig, clock_edge, edge_after, environment, figure, main
+from rig import CHANGE_PHASE, LEAF_CELLS, PERIOD, READ_PHASE, BenchError, Rig, clock_edge, edge_after, environment, figure
 import control  # noqa: E402
 import measure  # noqa: E402
-from detector import FINE
-from wake import trimmed_trip
+from detector import FINE, trimmed_trip
 
-CODE = 10
+CODES = (10,)
 INPUT = 5e-3
 DECISIONS = 8
-RAMP = 1e-6
 
-# as in the wake bench: long steps while the comparator clock is stopped, then 50 ps at most
-# from four cycles before the first decision
+# as in the wake bench: steps of up to 200 ps until four cycles before the first decision, and of
+# 50 ps at most from there
 POWER_STEP = "200p"
 FINE_CYCLES = 4
 
-# A release this close before a falling CLK edge may be taken on that edge or on the next one.
-RELEASE_WINDOW = 0.3e-9
+# A release this close to a falling CLK edge may be taken on that edge or on the next one; it
+# covers the clock buffer's delay and the flops' recovery time.
+RELEASE_WINDOW = 0.4e-9
 
 SOURCES = """
 Vsupply vdd 0 pwl(0 0 {ramp:.6g} {{vdd}})
@@ -43,38 +43,90 @@ xload droop vss vss vdd vdd dout sky130_fd_sc_hd__buf_1
 """
 
 
-def pin_ties(code, trim):
+def pin_ties(code, trim=None):
     """The static pins tied through 1 kOhm to the supply that rises, or to VSS."""
     lines = [f"Rthr{bit} thr{bit} {'vdd' if code >> bit & 1 else 'vss'} 1k" for bit in range(4)]
-    lines += [f"Rtrim{bit} trim{bit} {'vdd' if trim >> bit & 1 else 'vss'} 1k" for bit in range(5)]
+    if trim is not None:
+        lines += [f"Rtrim{bit} trim{bit} {'vdd' if trim >> bit & 1 else 'vss'} 1k" for bit in range(5)]
     return "\n".join(lines)
+
+
+# fd_por and fd_ctrl alone through the same ramp, with CLK held low, to find the release in advance
+RELEASE_RUN = """
+Vsupply vdd 0 pwl(0 0 {ramp:.6g} {{vdd}})
+Vground vss 0 0
+Vref vref_drive 0 {{vref}}
+Rref vref_drive vref 50
+Renable vdd en 1k
+xpor vref porb vdd vss fd_por
+xctrl vss en porb thr0 thr1 thr2 thr3 diven clken sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10
++ sel11 sel12 sel13 sel14 sel15 cb0 cb1 cb2 cb3 vdd vss fd_ctrl
+"""
+RELEASE_LIMIT = 5e-6
+
+# Below this supply the nodes of the logic and the comparator clock are not at logic levels, so
+# neither the release nor a comparator clock is read there.
+AWAKE = 1.0
 
 
 def decision_edges(release, count):
     """Rising CLK edges at which the first decision may come after fd_ctrl's reset is released at
-    `release`: the count as the RTL gives it, taken from the first falling edge after the release
-    or, for a release just before that edge, from the next one."""
-    return sorted({edge_after(release) + count, edge_after(release + RELEASE_WINDOW) + count})
+    `release`: the count as the RTL gives it, from the first falling CLK edge after the release or,
+    for a release close to that edge, from the next one."""
+    def edge(time):
+        return edge_after(time - PERIOD / 2) + 1 + count
+
+    return sorted({edge(release - RELEASE_WINDOW), edge(release + RELEASE_WINDOW)})
 
 
-def run():
-    trim, trip_input, trip_vcore, ratio = trimmed_trip(CODE)
+def last_release(time, supply, porb, before):
+    """The last time before `before` that PORB rose through half of the supply as it then stood,
+    counted from the supply's AWAKE level on, and the supply there; None if it never rose."""
+    high = (porb / supply.clip(min=1e-3) > 0.5) & (supply >= AWAKE)
+    rises = np.nonzero(~high[:-1] & high[1:] & (time[1:] < before))[0]
+    if rises.size == 0:
+        return None, None
+    index = rises[-1] + 1
+    return time[index], supply[index]
+
+
+def predicted_release(code, ramp):
+    """Release of fd_ctrl's reset on the ramp, from fd_por and fd_ctrl alone."""
+    rig = Rig("release", RELEASE_RUN.format(ramp=ramp) + pin_ties(code) + "\n", save=["vdd", "porb"],
+              cells=("fd_por", "fd_ctrl"), max_step="1n")
+    rig.run_until(ramp)
+    while True:
+        time, supply, porb = rig.wave("time"), rig.wave("vdd"), rig.wave("porb")
+        if porb[-1] > 0.5 * supply[-1]:
+            break
+        if rig.now >= ramp + RELEASE_LIMIT:
+            raise BenchError(f"PORB has not risen {RELEASE_LIMIT * 1e6:g} us after the end of the ramp")
+        rig.run_until(rig.now + 0.25e-6)
+    release, _ = last_release(time, supply, porb, time[-1] + 1.0)
+    rig.close()
+    if release is None:
+        raise BenchError("PORB rose before the supply reached its awake level")
+    return release
+
+
+def run(code, ramp):
+    trim, trip_input, trip_vcore, ratio = trimmed_trip(code)
     vcore = trip_vcore + INPUT / ratio
 
     netlist = Path(environment()["netlist"]).read_text()
     registers, count = control.running_state(control.RTL.read_text())
-    probes = control.probes(netlist, registers, CODE)
+    probes = control.probes(netlist, registers, code)
 
-    # EN follows the supply, so the reset is released as EN crosses half of the final supply
-    release = 0.5 * RAMP
-    allowed = decision_edges(release, count)
-    body = SOURCES.format(ramp=RAMP, vcore=vcore) + pin_ties(CODE, trim) + "\n"
-    body += FINE.format(start=f"{clock_edge(allowed[0] - FINE_CYCLES):.12g}")
-    save = ["xdut.tap", "xdut.refi", "xdut.clki", "dout", "clk", "vdd", "en"] + list(probes)
+    # the fine steps start from the release of the same ramp with fd_por and fd_ctrl alone
+    expected = decision_edges(predicted_release(code, ramp), count)
+    fine_from = expected[0] - FINE_CYCLES
+    body = SOURCES.format(ramp=ramp, vcore=vcore) + pin_ties(code, trim) + "\n"
+    body += FINE.format(start=f"{clock_edge(fine_from):.12g}")
+    save = ["xdut.tap", "xdut.refi", "xdut.clki", "xdut.porb", "dout", "clk", "vdd"] + list(probes)
     rig = Rig("powerup", body, includes=("fd_top.sp",), save=save,
-              cells=LEAF_CELLS + ("fd_ctrl", "sky130_fd_sc_hd__clkbuf_4"), max_step=POWER_STEP)
+              cells=LEAF_CELLS + ("fd_ctrl", "fd_por", "sky130_fd_sc_hd__clkbuf_4"), max_step=POWER_STEP)
     vdd = rig.vdd
-    rig.run_until(clock_edge(allowed[-1] + DECISIONS) + CHANGE_PHASE)
+    rig.run_until(clock_edge(expected[-1] + DECISIONS + 2) + CHANGE_PHASE)
 
     time = rig.wave("time")
     supply = rig.wave("vdd")
@@ -92,7 +144,7 @@ def run():
     # the first comparator clock, and the clock pin edge that it follows; a detector whose
     # comparator clock never starts has no decision at all
     clki = rig.wave("xdut.clki") / supply.clip(min=1e-3)
-    awake = measure.crossing(time, supply, 0.3 * vdd, 0.0, +1)
+    awake = measure.crossing(time, supply, AWAKE, 0.0, +1)
     try:
         started = measure.crossing(time, clki, 0.5, awake, +1)
     except measure.MeasureError:
@@ -103,8 +155,15 @@ def run():
         return
     first = int(np.floor((started - clock_edge(0)) / PERIOD))
 
+    # the count runs from the last release of fd_ctrl's reset before the comparator clock started;
+    # a comparator clock with no release before it is a start without the count
+    release, release_v = last_release(time, supply, rig.wave("xdut.porb"), started)
+    allowed = [] if release is None else decision_edges(release, count)
+    if first in allowed and first < fine_from + 2:
+        raise BenchError(f"the fine steps began at edge {fine_from}, too late for a decision at edge {first}")
+
     # DROOP from the end of the ramp up to the first comparator clock
-    quiet = np.arange(RAMP, started, 0.1e-9)
+    quiet = np.arange(ramp, started, 0.1e-9)
     quiet_levels = levels("dout", quiet) if quiet.size else np.zeros(0, dtype=bool)
     early = quiet_levels is None or bool(np.any(quiet_levels))
 
@@ -129,11 +188,11 @@ def run():
     rig.close()
 
     figure("wake_errors", errors)
-    figure("start_edges", first - edge_after(release))
+    if release is not None:
+        figure("start_edges", first - edge_after(release))
+        figure("release_v", release_v)
     figure("early", int(early))
     figure("wrong_decisions", wrong)
     figure("first_input_mv", reached * 1e3)
     figure("trim_code", trim)
 
-
-main(run)

@@ -1,9 +1,10 @@
-"""First decisions after enable from a steady disabled state, at one threshold code.
+"""First decisions after a wake-up, at one threshold code.
 
-The code comes from the row's sweep (SIGNOFF_WAKE_CODE): code 15 wakes with the tap 5 mV below
-its trimmed trip, so every decision is a droop, and code 0 with the tap 5 mV above it, so none
-is. The run starts with EN low, which stands for a long disable: TAP held at REFI, the string
-off and every flop cleared."""
+The code and the supply ramp come from the row's sweep (SIGNOFF_WAKE_CODE, SIGNOFF_WAKE_RAMP_US).
+With no ramp the supply is up and the run begins with EN low, which stands for a long disable:
+TAP held at REFI, the string off and every flop cleared. Code 15 then wakes with the tap 5 mV
+below its trimmed trip, so every decision is a droop, and code 0 with the tap 5 mV above it, so
+none is. With a ramp the supply rises from 0 V with EN tied high (benches/powerup.py)."""
 
 import os
 
@@ -11,7 +12,8 @@ import numpy as np
 
 from rig import EN_RISE, READ_PHASE, BenchError, clock_edge, edge_after, figure, main
 import measure  # noqa: E402
-from detector import Detector, first_decision_edge
+from detector import Detector, first_decision_edge, trimmed_trip
+import powerup
 
 # the side of the trip that each code wakes on: -1 below (droop), +1 above
 SIDES = {0: +1, 15: -1}
@@ -25,28 +27,27 @@ WAKE_STEP = "200p"
 FINE_CYCLES = 4
 
 
-def wake_code():
+def wake_ramp():
+    """The supply's ramp from 0 V in seconds, or 0 for a wake-up from EN with the supply up."""
+    text = os.environ.get("SIGNOFF_WAKE_RAMP_US", "")
+    try:
+        ramp = float(text) * 1e-6
+    except ValueError:
+        raise BenchError(f"SIGNOFF_WAKE_RAMP_US is {text!r}: run this bench through signoff") from None
+    if not ramp >= 0:
+        raise BenchError(f"the supply ramp of {text} us is not a time")
+    return ramp
+
+
+def wake_code(codes):
     text = os.environ.get("SIGNOFF_WAKE_CODE", "")
     try:
         code = int(float(text))
     except ValueError:
         raise BenchError(f"SIGNOFF_WAKE_CODE is {text!r}: run this bench through signoff") from None
-    if code not in SIDES:
-        raise BenchError(f"the wake bench runs at codes {sorted(SIDES)}, not {code}")
+    if code not in codes:
+        raise BenchError(f"this wake-up runs at codes {sorted(codes)}, not {code}")
     return code
-
-
-def trimmed_trip(code):
-    """Trim code, and the tap input, VCORE and tap ratio at the trip of `code`, on the front."""
-    front = Detector("wake_front", whole=False)
-    front.set_threshold(code)
-    front.set_vcore(1.50 + 0.03 * code)
-    front.start()
-    trim, _ = front.trim_search()
-    tap_input, vcore = front.turn(span=0.015, steps=9)
-    ratio = front.ratio
-    front.rig.close()
-    return trim, tap_input, vcore, ratio
 
 
 def first_decisions(detector, count):
@@ -64,7 +65,12 @@ def first_decisions(detector, count):
 
 
 def run():
-    code = wake_code()
+    ramp = wake_ramp()
+    if ramp > 0:
+        powerup.run(wake_code(powerup.CODES), ramp)
+        return
+
+    code = wake_code(SIDES)
     side = SIDES[code]
     trim, trip_input, trip_vcore, ratio = trimmed_trip(code)
 
@@ -103,5 +109,4 @@ def run():
     figure("trim_code", trim)
 
 
-if __name__ == "__main__":
-    main(run)
+main(run)

@@ -31,14 +31,15 @@ Pins
      - the sensed rail, 1.50 to 1.98 V; it sees the divider's Ct of 2.2 pF and about 10 uA
    * - VREF
      - input
-     - 0.9 V reference
+     - 0.9 V reference; it must be present while VDD comes up, because the power-on reset
+       compares VDD with it
    * - CLK
      - input
      - 500 MHz, 50% duty; the decision is taken on the rising edge
    * - EN
      - input, static
      - high enables the detector; low switches the divider, the comparator clock and the
-       logic off, clears the logic and holds DROOP low
+       logic off, clears the logic and holds DROOP low; EN may be tied high
    * - THR[3:0]
      - input, static
      - trip point, 1.50 V + 30 mV x THR
@@ -53,15 +54,21 @@ Pins
 Operation
 ---------
 
-While EN is low only leakage flows, even with CLK running. When EN rises, fd_ctrl passes it
-through a two-flop synchronizer on falling edges of CLK and powers the divider (DIVEN), selects
-the tap from THR and switches the capacitor bank that keeps the divider's fast and DC ratios
-equal. While disabled the tap was held at the reference, so it starts near the trip level. A
-counter then lets the tap settle for 512 cycles, and CLKEN rises. The clock buffer samples
-CLKEN on a falling edge of CLK, so the comparator clock starts with a whole pulse at the next
-rising edge, the 514th after EN rises. From EN to the first comparator clock
-takes 1027.6 ns at 500 MHz at every corner (extracted, wake bench, the CI run), and DROOP stays
-low until the first decision. After that the logic's clock stops, so no flop toggles.
+While EN is low only leakage and the bias of the power-on reset flow, even with CLK running. When
+EN rises, fd_ctrl passes it through a two-flop synchronizer on falling edges of CLK and powers the
+divider (DIVEN), selects the tap from THR and switches the capacitor bank that keeps the divider's
+fast and DC ratios equal. While disabled the tap was held at the reference, so it starts near the
+trip level. A counter then lets the tap settle for 512 cycles, and CLKEN rises. The clock buffer
+samples CLKEN on a falling edge of CLK, so the comparator clock starts with a whole pulse at the
+next rising edge, the 514th after EN rises. From EN to the first comparator clock takes 1027.6 ns
+at 500 MHz at every corner (extracted, wake bench, the CI run), and DROOP stays low until the
+first decision. After that the logic's clock stops, so no flop toggles.
+
+A power-on reset holds the logic cleared while VDD is low, so EN may be tied high. It compares 3/5
+of VDD with VREF and releases the logic once VDD passes about 1.49 V, and it asserts the reset
+again below about 1.44 V. With EN high, the release then starts the same wake-up as a rising EN.
+At ss_cold the logic counts right at 500 MHz from 1.35 V on but not at 1.30 V, which is why the
+release is set this high. Without VREF the reset is never released.
 
 Each rising edge of CLK starts one decision. The preamplifier integrates the difference between
 the tap and the reference onto two nodes, the latch regenerates it, and the SR latch takes the
@@ -183,6 +190,27 @@ are referred to the divider tap; at VCORE they are larger by 1/r, from 1/0.600 a
      - ns
      -
      - extracted
+   * - Power-on reset release, VDD rising at 1 V/ms
+     - 1.478
+     - 1.490
+     - 1.490
+     - V
+     - project, 1.42 to 1.55
+     - schematic
+   * - Power-on reset asserted again, VDD falling at 1 V/ms
+     - 1.425
+     - 1.446
+     - 1.446
+     - V
+     -
+     - schematic
+   * - Power-on reset release after VDD passes 1.50 V, 1 us ramp from 0 V
+     - 48
+     - 52
+     - 52
+     - ns
+     - project, at most 100
+     - schematic
    * - Latch regeneration time constant, QP - QN from 20 to 200 mV at 1 mV
      - 45.2
      - 54.2
@@ -395,3 +423,15 @@ Known limitations
   of the transistor delay.
 - Power at tt is 351.3 uW against 360 uW; the SR latch's decision pair draws current from its
   restore stacks while QP and QN pass through mid-rail.
+- The power-on reset's divider passes only a few pA at ss_cold, so on any ramp its ratio there is
+  that of its capacitors, which rests on an estimate of the n-well capacitance of its PMOS. On a
+  first cut of the block, half or twice the estimate moved the release at ss_cold by -12 and
+  +26 mV (schematic, run power-up). Its mismatch has not been run on the block as it stands.
+  The whole detector through a power-up is checked in CI at tt only; ss_cold and ff_hot are
+  recorded runs (run power-up).
+- After a power-up the first decisions at ss_cold saw only 1.50 mV of the 5 mV set at the tap
+  (4.27 mV at tt and 4.67 mV at ff_hot), so the tap or the reference had not settled from the
+  ramp within the 512 cycles; the decisions were right (extracted, wake bench's power-up case,
+  run power-up).
+- The power-on reset stays biased while EN is low, so the disabled detector draws its 23 to
+  67 nA on top of the leakage (schematic, por bench).

@@ -291,3 +291,9 @@ row or run that covers each. Figures on the drawn core are extracted.
      - logic_setup row, met by 0.058 ns at the slow corner (run clken-handover); wake_decisions
        row at tt and ss_cold, with the first decision at the edge that the RTL's count gives;
        logic bench.
+   * - N2
+     - With EN tied high through a power-up, fd_ctrl kept its power-up state and could stay
+       blind or skip the 512-cycle wait.
+     - high
+     - fd_por holds fd_ctrl cleared until VDD passes 1.5 V against VREF.
+     - logic bench; rows powerup_decisions, por_release, por_ramps.

@@ -192,3 +192,23 @@ the trip then moved with the last decision by 0.77 mV, and trim_range missed at 
 before, the power 351.3 uW against 313.9 uW at tt, and the latch time constant 86.7 ps against
 68.0 ps at ss_cold, with the extra load on QP and QN (extracted, run ci-time; the variants in run
 runt-fix).
+
+Power-up with EN high
+---------------------
+fd_ctrl was cleared only while EN was low. With EN tied high, or rising with VDD, its flops
+kept the state they came up in. Some states never lead to operation: CLKEN high with DIVEN low
+closes the logic's clock gate for good with the divider off, and the XNOR LFSR at all ones maps
+to itself. Others start the comparator clock without the wait. The fd_ctrl testbench, with the
+flops loaded into each of these states with EN high, failed every case, and on a 1 us VDD ramp
+at tt the whole detector started its comparator clock 82 edges before the count from EN would
+allow, with the tap still 4.8 mV short of its level (power-up case of the wake bench, run
+power-up).
+
+A reset that a threshold-voltage detector releases was not enough. Between the supply at which
+the logic stops and the one at which it counts right at 500 MHz, the count is corrupted, early or
+never: fd_ctrl counts right only above 1.35 V at ss_cold, 1.20 V at tt and 1.00 V at ff_hot, and
+a detector on Vtn + abs(Vtp) lands near 1.0 V at ff_hot. fd_por now compares 3/5 of VDD with VREF
+and holds fd_ctrl cleared below 1.48 to 1.49 V, with 42 to 60 mV of hysteresis, and fd_ctrl runs
+only while EN and PORB are both high. PORB stays out of the logic's clock gate, because the
+flow's synthesis otherwise folded the gate into the enable logic and clocked every flop through
+a nor3b_1, which missed setup on CLKEN by 0.17 ns at the slow corner.

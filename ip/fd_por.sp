@@ -63,12 +63,18 @@ XCuv uv VDD sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ uv follows VDD in a fast ramp, 
 
 * keeper
 * With VREF absent, sense drifts up and turns XPuv off, so uv needs its own pull-up. The
-* stack is gated by VREF and passes 50 to 300 nA at 1.5 to 1.98 V when VREF is at 0 V, but
-* at most 16 nA (ff_hot, 1.98 V) against the sink when VREF is there. It is off once released.
+* stack is gated by VREF and passes 92 to 317 nA into uv at each corner's VDD when VREF is at
+* 0 V, but at most 17 nA (ff_hot) against the sink when VREF is there. It is off once released.
 XPkeepsw keep1 ok VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPkeep1 keep2 VREF keep1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPkeep2 keep3 VREF keep2 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPkeep3 uv VREF keep3 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPkeep1 keep2 VREF keep1 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ nine of l=5, as the hvt model has no valid bin above about 5 um at ss
+XPkeep2 keep3 VREF keep2 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPkeep3 keep4 VREF keep3 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPkeep4 keep5 VREF keep4 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPkeep5 keep6 VREF keep5 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPkeep6 keep7 VREF keep6 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPkeep7 keep8 VREF keep7 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPkeep8 keep9 VREF keep8 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPkeep9 uv VREF keep9 VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Schmitt trigger, ok high once released
 * l=0.5 on all the logic, because l=0.15 leaks about 0.1 uA/um in a pfet at ff_hot

@@ -8,7 +8,7 @@ import re
 import sys
 
 TOP = "fd_ctrl"
-PORTS = (["CLK", "EN"] + [f"THR{i}" for i in range(4)] + ["DIVEN", "CLKEN"]
+PORTS = (["CLK", "EN", "PORB"] + [f"THR{i}" for i in range(4)] + ["DIVEN", "CLKEN"]
          + [f"SEL{i}" for i in range(16)] + [f"CB{i}" for i in range(4)])
 SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 LINE_WIDTH = 100

@@ -1,12 +1,14 @@
-// Control logic of the droop detector. EN passes through a two-flop synchronizer to become
-// DIVEN, which powers the divider and selects its tap (SEL) and capacitor bank (CB) from THR.
-// A counter then raises CLKEN after 511 cycles, and fd_clkbuf samples it on the next falling
-// edge of CLK, so the tap settles for 512 cycles before the comparator clock starts. Every flop
-// runs on the falling edge of a gated copy of CLK, which stops once CLKEN is high or EN is low,
-// so no flop toggles in steady state.
+// Control logic of the droop detector. The logic runs while EN and PORB, the power-on reset
+// from fd_por, are both high, and every flop is cleared otherwise, so EN may be tied high. The
+// enable passes through a two-flop synchronizer to become DIVEN, which powers the divider and
+// selects its tap (SEL) and capacitor bank (CB) from THR. A counter then raises CLKEN after 511
+// cycles, and fd_clkbuf samples it on the next falling edge of CLK, so the tap settles for 512
+// cycles before the comparator clock starts. Every flop runs on the falling edge of a gated copy
+// of CLK, which stops once CLKEN is high or EN is low, so no flop toggles in steady state.
 module fd_ctrl (
     input  logic        CLK,
     input  logic        EN,
+    input  logic        PORB,
     input  logic [3:0]  THR,
     output logic        DIVEN,
     output logic        CLKEN,
@@ -14,10 +16,19 @@ module fd_ctrl (
     output logic [3:0]  CB
 );
 
+    // enable
+    // PORB clears every flop while the supply comes up, so EN may rise with the supply or be
+    // tied high.
+    logic enable;
+
+    assign enable = EN & PORB;
+
     // clock gate
     // CLK must enter this gate and nothing else, so that a disabled block only leaks. CLKEN
     // closes the gate while CLK is low. A CLKEN that arrives late only lets one more pulse
-    // through, which changes nothing because settle_done holds and CLKEN reloads a 1.
+    // through, which changes nothing because settle_done holds and CLKEN reloads a 1. PORB stays
+    // out of the gate, which keeps the gate a single AND2 in synthesis. The flops are held
+    // cleared while PORB is low anyway.
     (* keep *) logic clock_run;
     logic            logic_clock;
 
@@ -27,8 +38,8 @@ module fd_ctrl (
     // enable synchronizer
     logic enable_meta;
 
-    always_ff @(negedge logic_clock or negedge EN) begin
-        if (!EN) begin
+    always_ff @(negedge logic_clock or negedge enable) begin
+        if (!enable) begin
             enable_meta <= 1'b0;
             DIVEN       <= 1'b0;
         end else begin
@@ -48,8 +59,8 @@ module fd_ctrl (
     logic [2:0] settle_match;
     logic       settle_done;
 
-    always_ff @(negedge logic_clock or negedge EN) begin
-        if (!EN) begin
+    always_ff @(negedge logic_clock or negedge enable) begin
+        if (!enable) begin
             settle_lfsr  <= '0;
             settle_match <= '0;
             settle_done  <= 1'b0;

@@ -56,11 +56,11 @@ def test_a_settle_state_of_nine_bits_fails():
 def test_every_register_bit_has_its_flop():
     flops = control.flops(NETLIST)
     assert len(flops) == 17
-    assert flops["X36"] == ("CLKEN", "CLKEN", 0)
-    assert flops["X51"] == ("DIVEN", "DIVEN", 0)
-    assert flops["X37"] == ("settle_lfsr_0", "settle_lfsr", 0)
-    assert flops["X46"] == ("settle_lfsr_9", "settle_lfsr", 9)
-    assert flops["X52"] == ("enable_meta", "enable_meta", 0)
+    assert flops["X37"] == ("CLKEN", "CLKEN", 0)
+    assert flops["X52"] == ("DIVEN", "DIVEN", 0)
+    assert flops["X38"] == ("settle_lfsr_0", "settle_lfsr", 0)
+    assert flops["X47"] == ("settle_lfsr_9", "settle_lfsr", 9)
+    assert flops["X53"] == ("enable_meta", "enable_meta", 0)
 
 
 def test_master_node_holds_the_complement_of_q():
@@ -68,10 +68,10 @@ def test_master_node_holds_the_complement_of_q():
     assert len(lines) == 17
     by_instance = {line.split(".")[3]: line for line in lines}
     # CLKEN and settle_lfsr[4] are high, settle_lfsr[0] and settle_match[2] low
-    assert by_instance["x36"].startswith(".ic v(xdut.xctrl.x36.a_543_47#)=0 ")
-    assert by_instance["x41"].startswith(".ic v(xdut.xctrl.x41.a_543_47#)=0 ")
-    assert by_instance["x37"].startswith(".ic v(xdut.xctrl.x37.a_543_47#)=1.8 ")
-    assert by_instance["x49"].startswith(".ic v(xdut.xctrl.x49.a_543_47#)=1.8 ")
+    assert by_instance["x37"].startswith(".ic v(xdut.xctrl.x37.a_543_47#)=0 ")
+    assert by_instance["x42"].startswith(".ic v(xdut.xctrl.x42.a_543_47#)=0 ")
+    assert by_instance["x38"].startswith(".ic v(xdut.xctrl.x38.a_543_47#)=1.8 ")
+    assert by_instance["x50"].startswith(".ic v(xdut.xctrl.x50.a_543_47#)=1.8 ")
 
 
 def test_the_clock_sampler_is_armed_in_the_running_state():
@@ -81,13 +81,13 @@ def test_the_clock_sampler_is_armed_in_the_running_state():
 
 
 def test_a_missing_flop_fails():
-    netlist = "\n".join(line for line in NETLIST.splitlines() if not line.startswith("X46 "))
+    netlist = "\n".join(line for line in NETLIST.splitlines() if not line.startswith("X47 "))
     with pytest.raises(control.StateError, match=r"settle_lfsr\[9\]"):
         control.flops(netlist)
 
 
 def test_two_flops_on_one_register_bit_fail():
-    netlist = NETLIST.replace("EN VSS VSS VDD VDD settle_lfsr_9 sky130", "EN VSS VSS VDD VDD settle_lfsr_8 sky130")
+    netlist = NETLIST.replace("enable VSS VSS VDD VDD settle_lfsr_9 sky130", "enable VSS VSS VDD VDD settle_lfsr_8 sky130")
     with pytest.raises(control.StateError, match="both hold"):
         control.flops(netlist)
 
@@ -99,7 +99,7 @@ def test_a_flop_on_an_unknown_net_fails():
 
 
 def test_a_flop_with_a_pin_missing_fails():
-    netlist = NETLIST.replace("X50 logic_clock n41 EN", "X50 logic_clock EN")
+    netlist = NETLIST.replace("X51 logic_clock n60 enable", "X51 logic_clock enable")
     with pytest.raises(control.StateError, match="7 pins"):
         control.flops(netlist)
 

@@ -18,7 +18,7 @@ def design(cells):
     ports, bit = {}, 2
     for name, width, direction in [("CLK", 1, "input"), ("EN", 1, "input"), ("THR", 4, "input"),
                                    ("DIVEN", 1, "output"), ("CLKEN", 1, "output"),
-                                   ("SEL", 16, "output"), ("CB", 4, "output")]:
+                                   ("SEL", 16, "output"), ("CB", 4, "output"), ("PORB", 1, "input")]:
         ports[name] = {"direction": direction, "bits": list(range(bit, bit + width))}
         bit += width
     return {"modules": {"fd_ctrl": {"ports": ports, "cells": cells, "netnames": {}}}}

@@ -104,7 +104,7 @@ def trip_points(spec, out, note):
 
 
 def wake(spec, out, note):
-    folder = spec / "wake" / "tt_wake_code_15"
+    folder = spec / "wake" / "tt_wake_code_15_wake_ramp_us_0"
     time, tap, refi, clki, dout = table(folder / "wake.csv", ("time_s", "tap_v", "refi_v", "clki_v", "dout_v"))
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.0, 4.2), sharex=True)
     upper.plot(time * 1e9, (tap - refi) * 1e3, color="tab:blue")

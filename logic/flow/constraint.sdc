@@ -25,13 +25,13 @@ set_multicycle_path -setup 4 -to [get_ports {DIVEN SEL[*] CB[*]}]
 set_multicycle_path -hold 3 -to [get_ports {DIVEN SEL[*] CB[*]}]
 
 # asynchronous inputs
-# EN is asynchronous to CLK. Every path from it, to the clears and to the clock gate, is bounded to
-# one period, so that all flops are out of clear before the synchronizer passes a 1 on. Removal is
-# not timed, because there is no edge of CLK to hold against. A release close to an edge is
-# harmless: every flop but the synchronizer's first stage holds its cleared value on that edge,
-# because the LFSR shifts in zeros while DIVEN is low.
-set_max_delay 2.0 -ignore_clock_latency -from [get_ports EN]
-set_false_path -hold -from [get_ports EN]
+# EN and PORB are asynchronous to CLK. Every path from them, to the clears and to the clock gate,
+# is bounded to one period, so that all flops are out of clear before the synchronizer passes a
+# 1 on. Removal is not timed, because there is no edge of CLK to hold against. A release close
+# to an edge is harmless: every flop but the synchronizer's first stage holds its cleared value
+# on that edge, because the LFSR shifts in zeros while DIVEN is low.
+set_max_delay 2.0 -ignore_clock_latency -from [get_ports {EN PORB}]
+set_false_path -hold -from [get_ports {EN PORB}]
 
 # THR is static and reaches only SEL and CB, so it gets their four cycles.
 set_max_delay 8.0 -from [get_ports {THR[*]}]

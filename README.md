@@ -23,9 +23,11 @@ preamplifier outputs start regeneration and, while they are high, hold the latch
  | fd_ctrl (SystemVerilog) |         +--+----+--+
  | sync, settle count,     |         QP |    | QN
  | decode, CLKEN           |         +--v----v--+
- +--^-----^------------+---+         |fd_srlatch+--> DROOP
-   THR    EN           |CLKEN        +----^-----+
-                       +------------------+
+ +--^-----^-----^------+---+         |fd_srlatch+--> DROOP
+   THR    EN    |PORB  |CLKEN        +----^-----+
+          +-----+---+  +------------------+
+ VREF --->| fd_por  |  3/5 VDD against VREF
+          +---------+
  CLK --+--[fd_clkbuf: CLKEN sampler, NAND2, inverter]-- CLKI --> fd_core
        +--> fd_ctrl (own clock gated inside)
 ```
@@ -36,15 +38,18 @@ preamplifier outputs start regeneration and, while they are high, hold the latch
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VCORE | input | sensed rail, 1.50 to 1.98 V |
-| VREF | input | 0.9 V reference |
+| VREF | input | 0.9 V reference, needed from power-up on, since fd_por compares VDD with it |
 | CLK | input | 500 MHz, decision on the rising edge |
-| EN | input, static | low turns the divider, the comparator clock and the logic off |
+| EN | input, static | low turns the divider, the comparator clock and the logic off; may be tied high |
 | THR[3:0] | input, static | trip point 1.50 V + 30 mV x THR |
 | TRIM[4:0] | input, static | offset trim, offset binary, zero between codes 15 and 16 |
 | DROOP | output | 1 when VCORE was below the trip point at the last rising edge, 0 while disabled |
 
-After EN rises, fd_ctrl synchronizes it, powers the divider (DIVEN), selects the tap and the Cb
-bank, and then counts 511 cycles before it raises CLKEN. fd_clkbuf samples CLKEN on the next
+fd_ctrl runs while EN and PORB are both high. PORB comes from fd_por, a power-on reset that
+compares 3/5 of VDD with VREF and holds fd_ctrl cleared until VDD passes about 1.5 V, so EN may
+be tied high. After EN rises, or PORB with EN high, fd_ctrl synchronizes the enable, powers the
+divider (DIVEN), selects the tap and the Cb bank, and then counts 511 cycles before it raises
+CLKEN. fd_clkbuf samples CLKEN on the next
 falling edge of CLK and starts the comparator clock at the rising edge after it, so the tap has
 settled for 512 cycles when the first decision is made. Because of that sample, CLKEN has a
 whole clock period to reach fd_clkbuf. The wake-up time is therefore 1027.6 ns at 500 MHz
@@ -107,8 +112,9 @@ Runs of single benches, with the lines that they printed, are in runs/: core-siz
 systematic offset, the kickback and the trim window, and the divider's mismatch run),
 core-layout (the drawn core), crossings, wake-step, max-step, corners (the first cut),
 latch-input-pair, mismatch-reset, clken-handover (CLKEN sampled in fd_clkbuf), runt-fix (the SR
-latch near the trip) and droop-records (the model's detection latency on long droop records,
-made by `make records`). runs/ci-time gives the CPU and wall time of each bench. Rows that are
+latch near the trip), power-up (fd_ctrl at a low supply, fd_por and the whole detector through a
+power-up at every corner) and droop-records (the model's detection latency on long droop
+records, made by `make records`). runs/ci-time gives the CPU and wall time of each bench. Rows that are
 missed or not built yet are listed in signoff/pending with their reason, and CI prints that
 list.
 

@@ -58,3 +58,24 @@ on the pending list with that row. The low supply at ff, 110 C gives 51.5 ps and
 kickback of the crossings, 4.12 mV, both inside their rows. The resistor and capacitor corners
 move the kickback (2.89 mV with nominal and 3.31 mV with low passives at ss, -20 C) but not the
 latch or the delay by more than 0.4 ps.
+
+## fd_por and the disabled current with it
+
+fd_por was added after the run above. `signoff sim benches/crossings.toml por disabled -j 3
+--out /tmp/fb/cross` on the design with fd_por (before its commit), on 2026-12-26, printed (the
+lines shortened to their figures):
+
+```
+por ss_cold_nominal_rc: release_v=1.4997, fall_v=1.452, idd_ua=0.022887, ramp_faults=0, release_delay_us=0.0594
+por ff_hot_low_vdd: release_v=1.4854, fall_v=1.4253, idd_ua=0.051439, ramp_faults=0, release_delay_us=0.0494
+por ss_cold_low_rc: release_v=1.5216, fall_v=1.4687, idd_ua=0.022882, ramp_faults=0, release_delay_us=0.0784
+por ff_hot_high_rc: release_v=1.4854, fall_v=1.4253, idd_ua=0.066588, ramp_faults=0, release_delay_us=0.0277
+disabled ss_cold_nominal_rc: idd_ua=0.062803
+disabled ff_hot_low_vdd: idd_ua=0.19231
+disabled ss_cold_low_rc: idd_ua=0.062804
+disabled ff_hot_high_rc: idd_ua=0.28561
+```
+
+Every row holds at the crossings. The release is highest at ss_cold with low capacitance,
+28 mV inside the 1.55 V bound, because the divider's ratio there is set by its MIM capacitors
+against the n-well capacitance of its PMOS, and the two move apart.
