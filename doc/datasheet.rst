@@ -427,9 +427,9 @@ Known limitations
   that of its capacitors, which rests on an estimate of the n-well capacitance of its PMOS. On a
   first cut of the block, half or twice the estimate moved the release at ss_cold by -12 and
   +26 mV (schematic, run power-up). Its mismatch has not been run on the block as it stands.
-  The whole detector through a power-up is checked in CI at tt only; ss_cold and ff_hot are
-  recorded runs (run power-up).
-- After a power-up the first decisions at ss_cold saw only 1.50 mV of the 5 mV set at the tap
+  The whole detector through a power-up is checked in CI at tt only, on a 0.25 us ramp; on a
+  1 us ramp all three corners are recorded runs (run power-up).
+- After a power-up on a 1 us ramp the first decisions at ss_cold saw only 1.50 mV of the 5 mV set at the tap
   (4.27 mV at tt and 4.67 mV at ff_hot), so the tap or the reference had not settled from the
   ramp within the 512 cycles; the decisions were right (extracted, wake bench's power-up case,
   run power-up).

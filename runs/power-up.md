@@ -119,6 +119,22 @@ ramp, fd_ctrl was in its running state and the eight decisions were right. PORB 
 only 1.50 mV of the 5 mV set at the tap, against 4.27 and 4.67 mV at tt and ff_hot, so the tap or
 REFI had not settled from the ramp within the 512 cycles there; what moved them was not traced.
 
+### The ramp that CI runs
+
+At 832 s of CPU the 1 us case was too dear for CI beside the rest of the sign-off, so the row
+powerup_decisions runs it at tt with a 0.25 us ramp. Run alone, with the same command and
+`--at wake_ramp_us=0.25`:
+
+```
+wake tt wake_code=10.0 wake_ramp_us=0.25: wake_errors=0, start_edges=513, release_v=1.7083, early=0, wrong_decisions=0, first_input_mv=4.1428, trim_code=15
+```
+
+in 478 s of CPU. The design of commit 73e2f4f, on the same 0.25 us ramp (its bench then read
+from VDD = 1.0 V on, as above), printed `wake_errors=9` and `the comparator clock never
+started`: it stayed blind.
+
+### Step control
+
 A first version of the case forced a breakpoint every 200 ps from the release on and took 1283 s
 at tt; with the wake bench's own 200 ps limit on the step it takes 832 s. A run with a 1 ns limit
 throughout, started beside it, was no further along when the 200 ps run ended and was stopped.
