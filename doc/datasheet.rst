@@ -179,7 +179,7 @@ are referred to the divider tap; at VCORE they are larger by 1/r, from 1/0.600 a
    * - Current while disabled, clock running, ff_hot at 1.98 V (at VDD 1.62 V and VCORE 1.98 V)
      -
      -
-     - 0.219 (0.141)
+     - 0.286 (0.192)
      - uA
      - at most 1
      - extracted
@@ -233,9 +233,9 @@ are referred to the divider tap; at VCORE they are larger by 1/r, from 1/0.600 a
      - project, at most 0.06
      - schematic
 
-All figures come from the CI run on commit 2320551 (run ci-time). The logic closes the stock
-OpenROAD flow on sky130hd with a setup slack of 0.058 ns at the slow corner and a hold slack of
-0.174 ns at the fast one, both with a 5% derate, and no routing violation; its self-checking
+All figures come from the CI run on commit 00ae2f2 (run ci-time). The logic closes the stock
+OpenROAD flow on sky130hd with a setup slack of 0.048 ns at the slow corner and a hold slack of
+0.154 ns at the fast one, both with a 5% derate, and no routing violation; its self-checking
 testbench passes all of its checks (the same run).
 
 Delay and the regeneration model
@@ -304,7 +304,7 @@ and 250 mV at 1 mV, A_p at the latch's trigger, t_output at 5 mV.
      - 52.8
 
 The parameters are model figures fitted on the extracted core; the transistor delays are
-extracted (model bench, the CI run on commit 2320551). The rows model_clock and model_output
+extracted (model bench, the CI run on commit 00ae2f2). The rows model_clock and model_output
 hold t_clock and t_output to the plan's budgets of 130 and 150 ps at ss_cold.
 
 .. figure:: delay_law.png

@@ -59,7 +59,7 @@ and none toggles while disabled.
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a clean clone of commit 2320551 on
+All figures below come from one run: `.ci/run` on a clean clone of commit 00ae2f2 on
 2026-12-26, in which both configurations ended OPEN on their rows, every failing row on the
 pending list (run ci-time). A figure tagged extracted comes from a bench that simulates the
 drawn fd_core from its extraction (capacitance only) with the other blocks from their
@@ -82,14 +82,18 @@ the main curves.
 | trim_step: largest step between adjacent trim codes (mV) | at most 2.2 | 2.09 | 1.54 | 2.40 | extracted | missed at ff_hot, pending after three attempts |
 | kickback: peak disturbance at TAP (mV) | at most 5 | 3.54 | 2.54 | 4.84 | extracted | met |
 | power at 500 MS/s (uW) | at most 360 | 351.3 | - | - | extracted | met |
-| disabled_current, clock running (uA) | at most 1 | - | - | 0.219 | extracted | met |
+| disabled_current, clock running (uA) | at most 1 | - | - | 0.286 | extracted | met |
 | noise_stretch: input-referred noise (stretch) (mV) | at most 0.8 | 0.55 | 0.46 | 0.65 | schematic preamplifier, extracted integration time | met |
 | model_delay: regeneration model against transistors at 5 mV (%) | at most 15 | 1.97 | 2.59 | 3.68 | model against extracted | met |
 | logic_bench: failures of the fd_ctrl testbench, reset test included | at most 0 | 0 | - | - | RTL | met |
-| logic_setup, logic_hold: worst slack of the routed fd_ctrl, slow and fast corners, 5% derate (ns) | at least 0 | 0.058, 0.174 | - | - | OpenROAD flow | met |
+| logic_setup, logic_hold: worst slack of the routed fd_ctrl, slow and fast corners, 5% derate (ns) | at least 0 | 0.048, 0.154 | - | - | OpenROAD flow | met |
 | logic_route: violations after detailed routing | at most 0 | 0 | - | - | OpenROAD flow | met |
 | wake_decisions: wrong or early among the first eight decisions after enable, codes 0 and 15 | at most 0 | 0 | 0 | 0 | extracted | met |
-| disabled_current_low_vdd: VDD 1.62 V, VCORE 1.98 V (uA) | at most 1 | - | - | 0.141 | extracted | met |
+| powerup_decisions: the same after a 0.25 us VDD ramp with EN tied high, code 10 | at most 0 | 0 | - | - | extracted | met |
+| por_release: VDD at which fd_por releases the logic, slow ramp (V) | 1.42 to 1.55 | 1.490 | 1.478 | 1.485 | schematic | met |
+| por_ramps: power-up ramps that release too early, too late or without VREF | at most 0 | 0 | 0 | 0 | schematic | met |
+| por_release_delay: release after VDD passes 1.50 V on a 1 us ramp (us) | at most 0.1 | 0.052 | 0.049 | 0.048 | schematic | met |
+| disabled_current_low_vdd: VDD 1.62 V, VCORE 1.98 V (uA) | at most 1 | - | - | 0.192 | extracted | met |
 | latch_time_constant: growth of QP - QN from 20 to 200 mV, 1 mV input (ps) | at most 60 | 54.2 | 86.7 | 45.2 | extracted | missed at ss_cold, pending |
 | divider_ratio_code0 and code15: sigma of the tap ratio, 30 samples (%) | at most 0.06 | 0.030, 0.030 | - | - | schematic | met |
 | model_clock: the model's clock buffer delay (ps) | at most 130 | 58.4 | 78.3 | 47.5 | model, fitted on extracted | met |
@@ -100,7 +104,10 @@ the main curves.
 
 The wake-up time from EN to the first comparator clock is 1027.6 ns at every corner (extracted,
 wake_ns of the wake bench in the same run), and the first decisions see at least 3.96 mV of the
-5 mV that the wake bench sets. The trim step misses at ff_hot because the step follows I/gm of
+5 mV that the wake bench sets. After the power-up the first comparator clock came 513 edges after
+PORB rose, at VDD = 1.708 V on the 0.25 us ramp, and the first decisions saw 4.14 mV. On a 1 us
+ramp the power-up holds at every corner, but at ss_cold the first decisions saw only 1.50 mV
+(run power-up). The trim step misses at ff_hot because the step follows I/gm of
 the input pair, which runs in strong inversion and spreads about 1.9 times from ss_cold to
 ff_hot; runs core-sizing holds the three attempts and the analysis. The latch time constant
 and the core's decision time miss at ss_cold on the drawn core, whose latch outputs carry

@@ -9,10 +9,59 @@ with nothing else running on this 8-core machine but
 
 which read /proc once a second and wrote the tables below (generated; the figures are seconds,
 and a run may lose up to a second of CPU at its end). A bench runs once for each corner and
-sample of its rows, so decide, threshold, delay, trimlaw, kickback and noise run three times,
-wake six (two codes at three corners), offset and trim thirty, and power and disabled once.
+sample of its rows, so decide, threshold, delay, trimlaw, kickback, noise and por run three
+times, wake seven (two codes from EN at three corners and the power-up at tt), offset and trim
+thirty, and power and disabled once.
 The plan's budget is the CPU per run in the table of Fogbank-Droop architecture, section
 Verification, and a whole run within 30 minutes on 8 cores.
+
+## CI run with the power-on reset: commit 00ae2f2
+
+`.ci/run` on a clean clone of commit 00ae2f2 with an empty HOME, on 2026-12-26: it built the
+fd_ctrl netlist and the layout of fd_core, passed the 206 pytest cases, and ended SIGNOFF OPEN
+for both configurations (core.toml, then droop.toml) with exit 0, every failing row on the
+pending list, and all four planted faults caught (trim_unit_wrong_bit by LVS, ctrl_settle_early
+by logic_bench with 334 failed checks, srlatch_pullup_length by delay at 857.6 ps at ss_cold,
+clkbuf_driver_width by model_clock at 167.5 ps at ss_cold). Wall time 18 min 56 s, user CPU
+7419 s and system CPU 102 s for the whole script, with `signoff run -j 8`. This is the run that
+the README's table of results and the datasheet name.
+
+| Bench | Runs | Longest run, wall (s) | Largest CPU of one run (s) | CPU of all runs (s) |
+|---|---|---|---|---|
+| core | 3 | 1 | 1 | 3 |
+| decide | 3 | 132 | 132 | 389 |
+| delay | 6 | 15 | 15 | 86 |
+| disabled | 1 | 144 | 142 | 142 |
+| divider | 13 | 0 | 0 | 2 |
+| flow | 1 | 58 | 42 | 42 |
+| kickback | 3 | 4 | 5 | 13 |
+| latch | 3 | 3 | 3 | 8 |
+| logic | 2 | 0 | 0 | 1 |
+| metastable | 3 | 250 | 248 | 473 |
+| model | 6 | 33 | 33 | 183 |
+| noise | 3 | 1 | 1 | 3 |
+| offset | 30 | 15 | 15 | 419 |
+| por | 3 | 15 | 15 | 43 |
+| power | 1 | 52 | 51 | 51 |
+| threshold | 3 | 320 | 319 | 937 |
+| trim | 30 | 16 | 17 | 399 |
+| trimlaw | 3 | 109 | 108 | 320 |
+| wake | 7 | 658 | 655 | 3848 |
+
+The benches took 7362 s of CPU in all, 162 s over the 7200 s budget. The wake bench's power-up
+case took 655 s of it and the por bench 43 s. fd_por also costs the whole-detector benches time:
+one wake-up from EN at tt, run alone, took 461 s with fd_por and 386 s on commit 39c4517 without
+it, with the same number of time points (a 120 ns piece of the same deck took 1823 accepted
+time points either way). The benches that this work left alone ran slower than in the run on
+commit 2320551 below as well: offset 419 s against 329 s, trim 399 against 314, trimlaw 320
+against 230, metastable 473 against 310, model 183 against 135, so the machine gave less per
+second than it did then. On 2 cores the same CPU would take about 62 minutes, inside the
+120 minutes of a CI run there, but the budget of 120 minutes of bench CPU is missed by 2%.
+
+An earlier run the same day, on commit f798e88 with the power-up case on a 1 us ramp, ended the
+same way with the same figures but for the power-up case's, in 23 min 8 s and 7876 s of user
+CPU for the script; its benches took 7822 s, the power-up case 834 s of it. The power-up case
+now runs on a 0.25 us ramp in CI (run power-up).
 
 ## CI run with the model, the logic and all four faults: commit 2320551
 
