@@ -104,8 +104,8 @@ the main curves.
 
 The wake-up time from EN to the first comparator clock is 1027.6 ns at every corner (extracted,
 wake_ns of the wake bench in the same run), and the first decisions see at least 3.96 mV of the
-5 mV that the wake bench sets. After the power-up the first comparator clock came 513 edges after
-PORB rose, at VDD = 1.708 V on the 0.25 us ramp, and the first decisions saw 4.14 mV. On a 1 us
+5 mV that the wake bench sets. After the power-up on the 0.25 us ramp, PORB rose at VDD = 1.708 V, the
+first comparator clock came 513 edges later and the first decisions saw 4.14 mV. On a 1 us
 ramp the power-up holds at every corner, but at ss_cold the first decisions saw only 1.50 mV
 (run power-up). The trim step misses at ff_hot because the step follows I/gm of
 the input pair, which runs in strong inversion and spreads about 1.9 times from ss_cold to
