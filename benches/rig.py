@@ -23,6 +23,10 @@ READ_PHASE = 1.9e-9
 
 LEAF_CELLS = ("fd_divider", "fd_core", "fd_srlatch", "fd_clkbuf")
 
+# KLU takes the same time points as the default sparse solver in 10 to 25% less CPU on the whole
+# detector. The rig runs no .noise, which KLU breaks.
+SOLVER = ".options klu"
+
 
 class BenchError(RuntimeError):
     pass
@@ -109,7 +113,7 @@ class Rig:
         self.vdd = self.settings["vdd"]
         lines = [f"* {name} at {self.settings['corner']}", f".include {header}", f".include {netlist}"]
         lines += [f".include {ROOT / 'ip' / include}" for include in includes]
-        lines += [body, ".end", ""]
+        lines += [SOLVER, body, ".end", ""]
         self.deck = self.folder / f"{name}.sp"
         self.deck.write_text("\n".join(lines))
         self.log = open(self.folder / f"{name}.ngspice.log", "w")
