@@ -15,6 +15,43 @@ thirty, and power and disabled once.
 The plan's budget is the CPU per run in the table of Fogbank-Droop architecture, section
 Verification, and a whole run within 30 minutes on 8 cores.
 
+## CI run with the rig on KLU: commit 3dc8f78
+
+`.ci/run` on a clean clone of commit 3dc8f78, which moves the command benches' rig onto
+ngspice's KLU solver, with an empty HOME, on 2026-12-26: it ended as the run on commit 00ae2f2
+below, SIGNOFF OPEN for both configurations with exit 0, all four faults caught, and printed
+the same figures line, value for value. Wall time 21 min 34 s, user CPU 7834 s and system CPU
+115 s for the whole script.
+
+| Bench | Runs | Longest run, wall (s) | Largest CPU of one run (s) | CPU of all runs (s) |
+|---|---|---|---|---|
+| core | 3 | 2 | 2 | 7 |
+| decide | 3 | 152 | 151 | 438 |
+| delay | 6 | 21 | 22 | 93 |
+| disabled | 1 | 208 | 205 | 205 |
+| divider | 17 | 0 | 1 | 5 |
+| flow | 1 | 66 | 49 | 49 |
+| kickback | 3 | 7 | 8 | 23 |
+| latch | 3 | 3 | 4 | 8 |
+| logic | 2 | 0 | 1 | 1 |
+| metastable | 3 | 241 | 241 | 475 |
+| model | 6 | 36 | 37 | 210 |
+| noise | 3 | 1 | 2 | 4 |
+| offset | 30 | 21 | 21 | 473 |
+| por | 3 | 17 | 17 | 45 |
+| power | 1 | 73 | 73 | 73 |
+| threshold | 3 | 382 | 380 | 1101 |
+| trim | 30 | 17 | 18 | 413 |
+| trimlaw | 3 | 132 | 131 | 352 |
+| wake | 7 | 729 | 722 | 3808 |
+
+The benches took 7783 s of CPU in all, 583 s over the 7200 s budget. KLU took a wake-up from
+EN at tt from 461 s to 383 s of CPU when each ran alone, but in this run the decks that
+signoff runs itself, which KLU does not touch, took much more than an hour before: disabled
+205 s against 142 s, power 73 against 51, kickback 23 against 13. The machine gave less per
+second again, and no run today came inside the budget: 7822, 7362 and 7783 s. On 2 cores this
+CPU would take about 65 minutes, inside the 120 minutes of a CI run there.
+
 ## CI run with the power-on reset: commit 00ae2f2
 
 `.ci/run` on a clean clone of commit 00ae2f2 with an empty HOME, on 2026-12-26: it built the
