@@ -1,7 +1,9 @@
 kickback at the tap and at the reference, analog front at code 0
 
 * The logic is static in operation, so its outputs for code 0 come from sources here.
-* The tap sits 5 mV above the trip, then 5 mV below it from edge 13 on.
+* The tap sits 5 mV above the trip, then 5 mV below it from edge 13 on. The operating point
+* has CLKI low, the state that a long reset such as the wake-up leaves, so the first edge at
+* 0.5 ns is the first decision after enable.
 .param above = {(0.9 + 0.005) / 0.6}
 .param below = {(0.9 - 0.005) / 0.6}
 
@@ -69,6 +71,18 @@ meas tran dif_a_max max diff from=10.505n to=24.5n
 meas tran dif_a_min min diff from=10.505n to=24.5n
 meas tran out_a find v(dout) at=20.4n
 
+* the first edges after the long reset of the operating point, edges 1 to 5, from the
+* settled level before the first
+meas tran tap_c find v(tap) at=0.45n
+meas tran tap_c_max max v(tap) from=0.45n to=10.5n
+meas tran tap_c_min min v(tap) from=0.45n to=10.5n
+meas tran ref_c find v(refi) at=0.45n
+meas tran ref_c_max max v(refi) from=0.45n to=10.5n
+meas tran ref_c_min min v(refi) from=0.45n to=10.5n
+meas tran dif_c find diff at=0.45n
+meas tran dif_c_max max diff from=0.45n to=10.5n
+meas tran dif_c_min min diff from=0.45n to=10.5n
+
 * droop, edges 14 to 20
 meas tran tap_b find v(tap) at=28.505n
 meas tran tap_b_max max v(tap) from=28.505n to=42.5n
@@ -81,26 +95,34 @@ meas tran dif_b_max max diff from=28.505n to=42.5n
 meas tran dif_b_min min diff from=28.505n to=42.5n
 meas tran out_b find v(dout) at=38.4n
 
-* largest excursion either way from the level before the window
-let up = vector(4)
+* largest excursion either way from the level before the window, over all three windows
+let up = vector(6)
 let up[0] = tap_a_max - tap_a
 let up[1] = tap_a - tap_a_min
 let up[2] = tap_b_max - tap_b
 let up[3] = tap_b - tap_b_min
+let up[4] = tap_c_max - tap_c
+let up[5] = tap_c - tap_c_min
 let kick_tap = vecmax(up) * 1e3
+let kick_first = max(up[4], up[5]) * 1e3
 let up[0] = ref_a_max - ref_a
 let up[1] = ref_a - ref_a_min
 let up[2] = ref_b_max - ref_b
 let up[3] = ref_b - ref_b_min
+let up[4] = ref_c_max - ref_c
+let up[5] = ref_c - ref_c_min
 let kick_ref = vecmax(up) * 1e3
 let up[0] = dif_a_max - dif_a
 let up[1] = dif_a - dif_a_min
 let up[2] = dif_b_max - dif_b
 let up[3] = dif_b - dif_b_min
+let up[4] = dif_c_max - dif_c
+let up[5] = dif_c - dif_c_min
 let kick_diff = vecmax(up) * 1e3
 let output_no_droop = out_a
 let output_droop = out_b
 echo "kickback_mv = $&kick_tap"
+echo "first_edge_mv = $&kick_first"
 echo "refi_mv = $&kick_ref"
 echo "difference_mv = $&kick_diff"
 echo "output_no_droop_v = $&output_no_droop"
