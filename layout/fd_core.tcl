@@ -13,8 +13,10 @@ set reset_w 0.84
 set reset_l 0.15
 set latch_n_w 0.7
 set latch_n_l 0.15
-set diode_w 0.42
-set diode_l 0.5
+set charger_w 0.5
+set charger_l 0.15
+set reservoir_w 1.5
+set reservoir_l 1.2
 set latch_in_w 3.0
 set latch_in_l 0.18
 set latch_p_w 3.0
@@ -22,7 +24,7 @@ set latch_p_l 0.35
 set precharge_w 2.0
 set precharge_l 0.15
 set source_precharge_w 0.5
-set source_precharge_l 0.15
+set source_precharge_l 0.35
 
 set output [lindex $argv end]
 
@@ -165,17 +167,22 @@ device equalizer sky130_fd_pr__nfet_01v8 [dict create w $equalizer_w l $equalize
 # put another 0.05 fF on QP and QN.
 device reset sky130_fd_pr__nfet_01v8 [dict create w $reset_w l $reset_l diffcov 50 topc 0 botc 0 viasrc 0 viadrn 0]
 device latch_n sky130_fd_pr__nfet_01v8_lvt [dict create w $latch_n_w l $latch_n_l topc 0 botc 1 viasrc 0 viadrn 0]
-device diode sky130_fd_pr__nfet_01v8 [dict create w $diode_w l $diode_l topc 1 botc 1 viasrc 0 viadrn 0 viagate 0]
+# the charger stands outside the well above it, gates in a bar like the source precharge's; the
+# reservoir's gate is contacted by hand below it
+device charger sky130_fd_pr__nfet_01v8_lvt [dict create w $charger_w l $charger_l topc 0 botc 0]
+device reservoir sky130_fd_pr__pfet_01v8 [dict create w $reservoir_w l $reservoir_l topc 0 botc 0]
 device latch_in sky130_fd_pr__pfet_01v8 [dict create w $latch_in_w l $latch_in_l topc 0 botc 0]
 device latch_p sky130_fd_pr__pfet_01v8_lvt [dict create w $latch_p_w l $latch_p_l topc 1 botc 0]
 device precharge sky130_fd_pr__pfet_01v8 [dict create w $precharge_w l $precharge_l topc 0 botc 0 viasrc 0]
-device source_precharge sky130_fd_pr__pfet_01v8 [dict create w $source_precharge_w l $source_precharge_l topc 0 botc 0]
+device source_precharge sky130_fd_pr__pfet_01v8_lvt [dict create w $source_precharge_w l $source_precharge_l topc 0 botc 0]
 # trim units have no contacts of their own on the gate; each row of units shares one poly line
 device unit sky130_fd_pr__nfet_01v8_lvt [dict create w $unit_w l $unit_l topc 0 botc 0 viasrc 0 viadrn 0]
 
 
 # floorplan, in um: the mirror axis at x = 0, the XP side on the left, the pair's gap at y = 0
 set gap 0.5
+# the row above the source precharge that holds the reservoir
+set top_row 2.6
 set pitch [geo pair_finger pitch]
 set row_y [expr {($gap + $pair_w) / 2.0}]
 set row_top [expr {$gap / 2.0 + $pair_w}]
@@ -337,7 +344,7 @@ set reset_x [expr {$spine_x - 0.275 - $reset_w / 2.0}]
 place reset $reset_x $reset_y 90
 spine_contact [expr {$reset_x - $reset_w / 2.0}] $reset_y $reset_l
 
-# ground: the tail's ground strip rises past the diode to the latch pair's source strip, which
+# ground: the tail's ground strip rises past the CS riser to the latch pair's source strip, which
 # goes on to the substrate ring; the reset's source has its own way out to the ring
 set pair_latch_y 8.3
 set vss_x -2.6
@@ -435,14 +442,34 @@ stack $inner_x $qp_reset x
 wire metal3 0.3 $inner_x $qp_reset $drain_link $qp_reset
 via2 $drain_link $qp_reset
 
-# source precharge above the cross-coupled PMOS, one finger each side of the axis, gates in a bar above
+# the source precharge's share switch above the cross-coupled PMOS, one finger each side of the
+# axis: drains on the axis (CS), outer strips on PCS, gates in a bar above
 set spc_pitch [geo source_precharge pitch]
-# clear of the cross-coupled PMOS's low-VT implant (lvtn.3a)
-set spc_bottom [expr {$p_bottom + $latch_p_w + 0.7}]
+# its low-VT implant clear of the cross-coupled PMOS's (lvtn.2)
+set spc_bottom [expr {$p_bottom + $latch_p_w + 0.8}]
 set spc_top [expr {$spc_bottom + $source_precharge_w}]
 set spc_clock [expr {$spc_top + 0.33}]
 place source_precharge [expr {-$spc_pitch / 2.0}] [expr {$spc_bottom + $source_precharge_w / 2.0}]
 rect poly [expr {-$spc_pitch / 2.0 - $source_precharge_l / 2.0}] [expr {$spc_top + 0.1}] 0 [expr {$spc_top + 0.5}]
+
+# PCS: the source precharge's outer strip and the reservoir's gate on one metal2 line above the
+# clock contact, joined across the axis by the mirror; the charger comes down the axis to it
+set pcs_y [expr {$spc_top + 0.75}]
+via1 -$spc_pitch [expr {$spc_bottom + 0.25}]
+wire metal2 0.14 -$spc_pitch [expr {$spc_bottom + 0.25}] -$spc_pitch $pcs_y
+# the reservoir in the row above, its strips on the VDD straps of the input device and the code driver
+set reservoir_half [expr {[geo reservoir pitch] / 2.0}]
+set reservoir_x [expr {[lindex $in_vdd 1] - $reservoir_half}]
+set reservoir_bottom [expr {$pcs_y + 0.45}]
+place reservoir $reservoir_x [expr {$reservoir_bottom + $reservoir_w / 2.0}]
+# its gate contact sits right of the precharge's VDD strap, which crosses the gate
+set reservoir_gate [expr {$reservoir_x + 0.3}]
+rect poly [expr {$reservoir_gate - 0.165}] [expr {$pcs_y - 0.165}] [expr {$reservoir_gate + 0.165}] [expr {$reservoir_bottom - 0.05}]
+box_around pc $reservoir_gate $pcs_y 0.085 0.085
+box_around locali $reservoir_gate $pcs_y 0.165 0.085
+mcon $reservoir_gate $pcs_y x
+via1 $reservoir_gate $pcs_y x
+wire metal2 0.14 $reservoir_gate $pcs_y 0 $pcs_y
 
 # trim drivers: NMOS above the code bus, PMOS in the well. Each output leaves its NMOS on metal2,
 # down to its bus track and up to its PMOS; each input rises on metal2 from the NMOS gate bar to
@@ -496,7 +523,7 @@ foreach {bit n_out n_fingers n_w p_out p_fingers p_cell} $drivers {
     via1 $p_in $p_bar x
     via1 $p_out [expr {$p_bottom + 0.3}]
     foreach v $supplies {
-        rect metal1 [expr {$p_out + $v - 0.115}] [expr {$p_bottom + $p_w - 0.1}] [expr {$p_out + $v + 0.115}] [expr {$p_bottom + 5.015}]
+        rect metal1 [expr {$p_out + $v - 0.115}] [expr {$p_bottom + $p_w - 0.1}] [expr {$p_out + $v + 0.115}] [expr {$p_bottom + 5.015 + $top_row}]
     }
 
     # output up to the PMOS, jogging below the input's jog; input from bar to bar
@@ -539,14 +566,14 @@ rect metal3 [expr {[lindex $drivers 1] - 0.165}] [expr {[dict get $bus_y 4] - 0.
 
 # supplies: ground strips up to the substrate ring, PMOS sources up to the well ring
 set ring_x 11.4
-set well_top [expr {$p_bottom + 5.4}]
+set well_top [expr {$p_bottom + 5.4 + $top_row}]
 set vdd_y [expr {$well_top - 0.385}]
 set vss_top [expr {$ring_top - 0.205}]
 wire metal1 0.14 $vss_x [expr {$reset_y - $strip}] $vss_x $vss_top
 wire metal1 0.23 [expr {-$ring_x + 0.2}] $driver_rail -10.53 $driver_rail
 wire metal2 0.14 $vss_riser [expr {$pair_latch_y - $strip}] $vss_riser $vss_top
 via1 $vss_riser $vss_top x
-foreach x [concat $in_vdd $pre_vdd [expr {-$spc_pitch}]] top [list [expr {$p_bottom + $latch_in_w}] [expr {$p_bottom + $latch_in_w}] [expr {$p_bottom + $precharge_w}] $spc_top] {
+foreach x [concat $in_vdd $pre_vdd] top [list [expr {$p_bottom + $latch_in_w}] [expr {$p_bottom + $latch_in_w}] [expr {$p_bottom + $precharge_w}]] {
     rect metal1 [expr {$x - 0.115}] [expr {$top - 0.1}] [expr {$x + 0.115}] $vdd_y
 }
 
@@ -599,22 +626,12 @@ foreach x [list $source_x [expr {-$source_x}]] y [list $inp_y $inn_y] {
     wire metal4 0.3 $x $y $x $bottom_edge
 }
 
-# precharge diode on the axis above the tail: source on the tail's middle strip, gate and drain
-# (PCS) joined by li and taken up the axis to the source precharge
-set diode_y [expr {$clock_y + 0.825}]
-set diode_strip [expr {($diode_l + 0.29) / 2.0}]
-place diode 0 $diode_y 90
-rect metal1 -0.115 [expr {$tail_top - 0.1}] 0.115 [expr {$diode_y - $diode_strip}]
-mcon 0 [expr {$diode_y - $diode_strip}] x
-foreach side {-1 1} {
-    rect locali [expr {$side * 0.40}] [expr {$diode_y - 0.25}] [expr {$side * 0.57}] [expr {$diode_y + $diode_strip + 0.085}]
-    rect locali [expr {$side * 0.2}] [expr {$diode_y + $diode_strip - 0.085}] [expr {$side * 0.57}] [expr {$diode_y + $diode_strip + 0.085}]
-}
-set pcs_y [expr {$diode_y + $diode_strip}]
-mcon 0 $pcs_y x
-via1 0 $pcs_y x
+# CS up the axis from the tail's middle strip to the source precharge's drain
+set cs_riser [expr {$clock_y + 0.43}]
+rect metal1 -0.115 [expr {$tail_top - 0.1}] 0.115 [expr {$cs_riser + 0.16}]
+via1 0 $cs_riser
 via1 0 [expr {$spc_bottom + 0.25}]
-wire metal2 0.14 0 $pcs_y 0 [expr {$spc_bottom + 0.25}]
+wire metal2 0.14 0 $cs_riser 0 [expr {$spc_bottom + 0.25}]
 
 # equalizer middle node across the axis
 set ne_y [expr {$equalizer_y + $strip}]
@@ -681,6 +698,28 @@ foreach column {3 7} xn {3.65 7.48} {
 # the landing between two drivers' ground strips is filled with metal1
 rect metal1 7.075 [expr {$driver_rail - 0.115}] 7.885 [expr {$driver_bottom + 0.1}]
 
+# charger above the well, one finger each side of the axis like the source precharge: drains on
+# the axis (PCS, down on metal2), sources on VDD (down to the well ring), gates in a bar above
+set charger_pitch [geo charger pitch]
+set charger_bottom [expr {$well_top + 0.4}]
+set charger_top [expr {$charger_bottom + $charger_w}]
+set charger_clock [expr {$charger_top + 0.33}]
+foreach side {-1 1} {
+    place charger [expr {$side * $charger_pitch / 2.0}] [expr {$charger_bottom + $charger_w / 2.0}]
+    rect metal1 [expr {$side * $charger_pitch - 0.115}] $vdd_y [expr {$side * $charger_pitch + 0.115}] [expr {$charger_top - 0.1}]
+}
+rect poly [expr {-$charger_pitch / 2.0 - $charger_l / 2.0}] [expr {$charger_top + 0.1}] [expr {$charger_pitch / 2.0 + $charger_l / 2.0}] [expr {$charger_top + 0.5}]
+via1 0 [expr {$charger_bottom + 0.25}]
+wire metal2 0.14 0 [expr {$charger_bottom + 0.25}] 0 $pcs_y
+box_around pc 0 $charger_clock 0.085 0.085
+box_around locali 0 $charger_clock 0.165 0.085
+mcon 0 $charger_clock x
+stack 0 $charger_clock x
+via3 0 $charger_clock wide
+# a substrate tap above them, for the latch-up rule
+tap p -1.5 [expr {$charger_clock + 0.4}] 1.5 [expr {$charger_clock + 0.81}]
+set cell_top [expr {$charger_clock + 1.0}]
+
 # rings and the well
 proc ring {type x1 y1 x2 y2} {
     tap $type $x1 $y1 $x2 [expr {$y1 + 0.41}]
@@ -693,11 +732,11 @@ ring n -$ring_x [expr {$well_bottom + 0.18}] $ring_x [expr {$well_top - 0.18}]
 rect nwell [expr {-$ring_x - 0.18}] $well_bottom [expr {$ring_x + 0.18}] $well_top
 
 # clock up to the upper edge
-wire metal4 0.33 0 $spc_clock 0 $well_top
+wire metal4 0.33 0 $spc_clock 0 $cell_top
 
 pin INP metal4 $source_x [expr {$bottom_edge + 0.15}]
 pin INN metal4 [expr {-$source_x}] [expr {$bottom_edge + 0.15}]
-pin CLKI metal4 0 [expr {$well_top - 0.15}]
+pin CLKI metal4 0 [expr {$cell_top - 0.15}]
 pin QP metal2 $drain_link [expr {$qp_cross - 0.3}]
 pin QN metal2 [expr {-$drain_link}] [expr {$qp_cross - 0.3}]
 pin VDD metal1 0 $vdd_y
