@@ -107,9 +107,9 @@ are referred to the divider tap; at VCORE they are larger by 1/r, from 1/0.600 a
      - Limit
      - Tag
    * - Decision delay, CLK to DROOP into a sky130_fd_sc_hd buffer, 5 mV at the tap
-     - 450.4
-     - 556.1
-     - 774.3
+     - 429.0
+     - 550.3
+     - 769.1
      - ps
      - at most 800
      - extracted
@@ -121,57 +121,57 @@ are referred to the divider tap; at VCORE they are larger by 1/r, from 1/0.600 a
      - 0
      - extracted
    * - Trip point error of the 16 codes at VCORE, trimmed, DC and fast step (worst)
-     - 1.19
-     - 1.76
-     - 2.57
+     - 1.46
+     - 2.08
+     - 2.67
      - mV
      - at most 15
      - extracted
    * - Offset before trim, sigma of 30 mismatch samples (tt)
      -
-     - 4.35
+     - 4.79
      -
      - mV
      - at most 6
      - extracted
    * - Residual offset after the trim search, worst of 10 samples
-     - 0.65
-     - 0.83
-     - 0.92
+     - 0.64
+     - 0.68
+     - 1.09
      - mV
      - at most 2
      - extracted
    * - Trim range, the weaker side of zero
-     - 18.50
-     - 26.89
-     - 34.14
+     - 18.19
+     - 26.63
+     - 33.86
      - mV
      - at least 18
      - extracted
    * - Largest trim step between adjacent codes
-     - 1.54
-     - 2.09
-     - 2.40
+     - 1.57
+     - 1.86
+     - 2.38
      - mV
      - at most 2.2, missed at ff_hot
      - extracted
-   * - Kickback at TAP, peak
-     - 2.54
-     - 3.54
-     - 4.84
+   * - Kickback at TAP, peak, the first decision after a long reset included
+     - 2.57
+     - 3.45
+     - 4.49
      - mV
      - at most 5
      - extracted
    * - Input-referred noise, estimate from .noise
-     - 0.46
-     - 0.55
-     - 0.65
+     - 0.47
+     - 0.56
+     - 0.66
      - mV rms
      - stretch, at most 0.8
      - schematic preamplifier
    * - Power at 500 MS/s, 1.8 V, divider, clock buffer and comparator (tt)
      -
-     - 351.3
+     - 342.4
      -
      - uW
      - at most 360
@@ -179,7 +179,7 @@ are referred to the divider tap; at VCORE they are larger by 1/r, from 1/0.600 a
    * - Current while disabled, clock running, ff_hot at 1.98 V (at VDD 1.62 V and VCORE 1.98 V)
      -
      -
-     - 0.286 (0.192)
+     - 0.285 (0.192)
      - uA
      - at most 1
      - extracted
@@ -212,16 +212,16 @@ are referred to the divider tap; at VCORE they are larger by 1/r, from 1/0.600 a
      - project, at most 100
      - schematic
    * - Latch regeneration time constant, QP - QN from 20 to 200 mV at 1 mV
-     - 45.2
-     - 54.2
-     - 86.7
+     - 45.0
+     - 53.9
+     - 86.4
      - ps
      - project, at most 60, missed at ss_cold
      - extracted
    * - Core decision time, CLKI to QP or QN at 5 mV (signoff/core.toml)
-     - 304.7
-     - 382.3
-     - 509.4
+     - 300.9
+     - 376.6
+     - 501.8
      - ps
      - project, at most 430, missed at ss_cold
      - extracted
@@ -233,7 +233,7 @@ are referred to the divider tap; at VCORE they are larger by 1/r, from 1/0.600 a
      - project, at most 0.06
      - schematic
 
-All figures come from the CI run on commit 00ae2f2 (run ci-time). The logic closes the stock
+All figures come from the CI run on commit e1f200a (run ci-time). The logic closes the stock
 OpenROAD flow on sky130hd with a setup slack of 0.048 ns at the slow corner and a hold slack of
 0.154 ns at the fast one, both with a 5% derate, and no routing violation; its self-checking
 testbench passes all of its checks (the same run).
@@ -263,48 +263,48 @@ and 250 mV at 1 mV, A_p at the latch's trigger, t_output at 5 mV.
      - ss_cold
      - ff_hot
    * - tau (ps)
-     - 57.2
-     - 94.5
-     - 52.7
+     - 57.1
+     - 94.9
+     - 52.8
    * - A_p, preamplifier gain at the trigger
      - 10.9
-     - 14.0
+     - 14.1
      - 8.3
    * - A_l, latch gain at the trigger
      - 0.69
-     - 1.12
+     - 1.14
      - 0.95
    * - t_clock (ps)
-     - 58.4
-     - 78.3
-     - 47.5
+     - 59.5
+     - 79.8
+     - 48.5
    * - t_trigger (ps)
-     - 283.1
-     - 401.3
-     - 202.7
+     - 278.0
+     - 392.0
+     - 199.2
    * - t_output, worse edge (ps)
-     - 67.5
+     - 67.6
      - 121.8
-     - 59.1
+     - 59.3
    * - model delay at 5 mV, DROOP rising and falling (ps)
-     - 545.2, 551.0
-     - 754.3, 756.8
-     - 433.8, 442.8
+     - 540.9, 546.8
+     - 745.4, 747.5
+     - 431.5, 440.6
    * - transistor delay at 5 mV, rising and falling (ps)
-     - 556.1, 550.2
-     - 774.3, 747.8
-     - 450.4, 437.5
+     - 550.3, 542.4
+     - 769.1, 746.3
+     - 427.0, 429.0
    * - model error, worse edge (%), limit 15
-     - 1.97
-     - 2.59
-     - 3.68
+     - 1.70
+     - 3.08
+     - 2.70
    * - slope of the transistor delay against ln v, 0.5 to 30 mV (ps)
      - 49.8
-     - 58.9
-     - 52.8
+     - 58.4
+     - 52.9
 
 The parameters are model figures fitted on the extracted core; the transistor delays are
-extracted (model bench, the CI run on commit 00ae2f2). The rows model_clock and model_output
+extracted (model bench, the CI run on commit e1f200a). The rows model_clock and model_output
 hold t_clock and t_output to the plan's budgets of 130 and 150 ps at ss_cold.
 
 .. figure:: delay_law.png
@@ -339,25 +339,25 @@ at 500 MS/s:
      - ss_cold
      - ff_hot
    * - unresolved decisions, per decision (model)
-     - 4.3e-5
-     - 9.2e-3
-     - 3.4e-6
+     - 3.9e-5
+     - 8.4e-3
+     - 3.3e-6
    * - unresolved decisions, per second at 500 MS/s (model)
-     - 2.1e4
-     - 4.6e6
-     - 1.7e3
+     - 1.9e4
+     - 4.2e6
+     - 1.6e3
    * - runt pulses on DROOP (transistors)
-     - 0 in 38 decisions
-     - 0 in 11
-     - 0 in 50
+     - 0 in 32 decisions
+     - 0 in 21
+     - 0 in 48
    * - longest resolution reached from the clock pin (ps; transistors)
-     - 1174.1
-     - open at CLKI fall
-     - 1131.0
+     - 1199.7, then open at CLKI fall
+     - 1191.0, then open at CLKI fall
+     - 1127.8
 
-At ss_cold the latch was still open when CLKI fell for an input within 0.125 mV of the trip,
-and at 0.25 mV it resolved about 1010 ps after the clock pin (extracted core, schematic SR
-latch, metastable bench, the CI run). The model's rate follows from a tau of 94.5 ps and 600 ps
+At ss_cold the search left the latch open when CLKI fell on each side, for inputs 16 uV and
+31 uV beyond ones that resolved 1152.8 and 1128.6 ps after the clock pin (extracted core,
+schematic SR latch, metastable bench, the CI run). The model's rate follows from a tau of 94.9 ps and 600 ps
 between the trigger and the end of the evaluation at ss_cold. An unresolved decision holds the
 previous bit, so a droop that starts within that band is reported one cycle later.
 
@@ -377,7 +377,7 @@ trip one bit in the six records was wrong, a missed bit at code 15 at ff_hot, wh
 and noise at VCORE are about twice what they are at the tap. At ss_cold 25 and 34 decisions in a
 million were left unresolved and held. The CI run itself makes a short record of
 100,000 cycles at tt with the residual offset and the noise at their limits (2 mV and 0.8 mV):
-90 droop events, the longest latency 2.65 ns, and no wrong bit outside the guard band (model,
+90 droop events, the longest latency 2.64 ns, and no wrong bit outside the guard band (model,
 model bench, the CI run).
 
 Trim and threshold
@@ -397,7 +397,7 @@ Layout
 ------
 
 fd_core, the preamplifier, trim and latch, is drawn in Magic from the kit's device generators,
-23.16 um by 23.14 um, with a common-centroid input pair and mirrored integrating nodes
+23.16 um by 27.97 um, with a common-centroid input pair and mirrored integrating nodes
 (README, section Drawn core). The other blocks are schematics.
 
 .. figure:: fd_core_layout.png
@@ -407,21 +407,21 @@ fd_core, the preamplifier, trim and latch, is drawn in Magic from the kit's devi
 Known limitations
 -----------------
 
-- The largest trim step is 2.40 mV at ff_hot against 2.2 mV (extracted). The step follows I/gm
+- The largest trim step is 2.38 mV at ff_hot against 2.2 mV (extracted). The step follows I/gm
   of the input pair, which runs in strong inversion and spreads about 1.9 times from ss_cold to
   ff_hot; runs core-sizing holds three attempts and the analysis.
-- The latch time constant is 86.7 ps at ss_cold against the plan's 60 ps, and the core's own
-  decision time 509.4 ps against 430 ps (extracted). QP and QN carry 4.8 fF of wiring each in the
-  drawn core and the SR latch's decision pair as load. The whole delay keeps 3% of margin to
+- The latch time constant is 86.4 ps at ss_cold against the plan's 60 ps, and the core's own
+  decision time 501.8 ps against 430 ps (extracted). QP and QN carry 4.8 fF of wiring each in the
+  drawn core and the SR latch's decision pair as load. The whole delay keeps 4% of margin to
   its limit at ss_cold.
 - The trip depends on the previous decision. In the metastability search, which starts each
   decision from the same state, the trips after a decision for DROOP and after one against it
-  differ by 0.19 mV at tt, about 0.1 mV at ss_cold and 0.20 mV at ff_hot (extracted core, the
+  differ by 0.20 mV at tt, about 0.1 mV at ss_cold and 0.20 mV at ff_hot (extracted core, the
   CI run); with narrower restore stacks in the SR latch they differed by 0.77 mV at ss_cold
   (run runt-fix). Part of it is the kick of that decision held on the 45 kOhm source of the tap.
 - Near metastability the model is pessimistic at ss_cold, where the fitted tau exceeds the slope
   of the transistor delay.
-- Power at tt is 351.3 uW against 360 uW; the SR latch's decision pair draws current from its
+- Power at tt is 342.4 uW against 360 uW; the SR latch's decision pair draws current from its
   restore stacks while QP and QN pass through mid-rail.
 - The power-on reset's divider passes only a few pA at ss_cold, so on any ramp its ratio there is
   that of its capacitors, which rests on an estimate of the n-well capacitance of its PMOS. On a

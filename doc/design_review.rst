@@ -205,19 +205,18 @@ row or run that covers each. Figures on the drawn core are extracted.
      - high
      - Exchanging INP and INN placed the offset in the input network (the kick through Ct and
        the 50 Ohm VCORE source, and Cref larger than the tap at code 0) and in the input common
-       mode at the ends of the law. The CS precharge goes through an NMOS diode, two centring
-       units move the law by one LSB, and the units are nfet_01v8_lvt, whose step spreads 1.68
-       times. The carry step was within 2% of the average step before and after.
+       mode at the ends of the law. Two centring units move the law by one LSB, and the units
+       are nfet_01v8_lvt, whose step spreads 1.68 times. The carry step was within 2% of the average step before and after.
      - trim_range met, 18.61 mV at ss_cold extracted; trim_step missed after three attempts,
        2.44 mV at ff_hot extracted (runs core-sizing and ci-time), on the pending list with its
        analysis: the input pair runs in strong inversion, and I/gm spreads about 1.9 times.
    * - F3
      - Kickback 5.12 mV at ff_hot on the schematic, against 5 mV extracted.
      - high
-     - CS is precharged to about VDD - Vtn instead of VDD, which still holds the pair off
-       while XP and XN precharge.
-     - kickback row, 4.82 mV at ff_hot extracted (run ci-time); run core-sizing for the
-       sweep of the precharge level.
+     - CS is precharged by charge sharing from a reservoir filled to VDD less a threshold
+       while CLKI is high, so it starts each evaluation well below VDD.
+     - rows kickback and kickback_first_edge, 4.49 mV at ff_hot extracted (run ci-time); run
+       core-sizing for the sweep of the precharge level.
    * - F4
      - The delay at ss_cold was 671 ps on the schematic with no measured latch time constant,
        16% under 800 ps before any wiring.
@@ -297,3 +296,9 @@ row or run that covers each. Figures on the drawn core are extracted.
      - high
      - fd_por holds fd_ctrl cleared until VDD passes 1.5 V against VREF.
      - logic bench; rows powerup_decisions, por_release, por_ramps.
+   * - N3
+     - The diode precharge let CS creep to 1.47 V through a wake-up; the first edge kicked TAP
+       5.35 mV.
+     - medium
+     - Charge-sharing precharge, no path from VDD in reset.
+     - row kickback_first_edge.

@@ -68,7 +68,7 @@ Exchanging INP and INN showed that the law's offset from centre (about 1.25 mV a
 unequally, mostly because Ct takes its charge through the VCORE source, and at the ends of
 the law the higher input common mode makes the steps larger on the positive side. The pair
 runs in strong inversion, with I/gm of 101 mV at ss_cold and 189 mV at ff_hot, so the step
-spreads with VT. The source precharge now goes through an NMOS diode (below), two centring
+spreads with VT. The source precharge then went through an NMOS diode (below), two centring
 units move the law by one LSB, and the trim units are nfet_01v8_lvt, whose step spreads 1.68
 times. The range is 19.29 mV at ss_cold. The largest step is 2.37 mV at ff_hot and stays
 missed; runs core-sizing gives the three attempts and the analysis.
@@ -212,3 +212,24 @@ and holds fd_ctrl cleared below 1.48 to 1.49 V, with 42 to 60 mV of hysteresis, 
 only while EN and PORB are both high. PORB stays out of the logic's clock gate, because the
 flow's synthesis otherwise folded the gate into the enable logic and clocked every flop through
 a nor3b_1, which missed setup on CLKEN by 0.17 ns at the slow corner.
+
+Source precharge crept through a long reset
+-------------------------------------------
+The NMOS diode that precharged CS from VDD kept conducting for as long as CLKI stayed low.
+Between decisions CS reached 0.92 V at ff_hot, but through a long reset such as the wake-up it
+crept to 1.47 V, the level of the kickback deck's operating point, and the first edge after
+enable moved TAP by 5.35 mV against at most 5 mV (drawn core extracted). The kickback deck read
+its peak from edge 5 on, so it never saw that edge; it now reads the first edges from TAP's
+settled level as well, and the row kickback_first_edge holds them.
+
+No path from VDD to CS may conduct through the low phase, since a MOS path creeps up through
+its subthreshold tail for as long as the reset lasts. A diode gated off by XP and XN once they
+rise precharged nothing that the input pair did not, and two diodes in series still crept (4.93
+mV). Chargers gated by XP and XN that fill a reservoir to VDD while the outputs are low held the
+kick (4.73 mV), but their turn-on coupled the reservoir back onto XP and XN near the latch
+trigger: trim_range fell to 17.94 mV at ss_cold and the step at tt rose to 2.29 mV, past both
+limits. The reservoir now charges through an lvt NMOS gated by CLKI and is shared onto CS by the
+lvt PMOS switch while CLKI is low; after any reset the input pair's leakage holds CS at 0.57 to
+0.69 V, and the kick is 4.49 mV at ff_hot (extracted, run ci-time; the attempts were screened on
+the previous cut's extracted netlist with the precharge edited in it). At ss_cold the reservoir reaches
+only 0.88 V and the switch passes little of it, so CS starts where the pair leaves it.

@@ -59,7 +59,7 @@ and none toggles while disabled.
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a clean clone of commit 00ae2f2 on
+All figures below come from one run: `.ci/run` on a clean clone of commit e1f200a on
 2026-12-26, in which both configurations ended OPEN on their rows, every failing row on the
 pending list (run ci-time). A figure tagged extracted comes from a bench that simulates the
 drawn fd_core from its extraction (capacitance only) with the other blocks from their
@@ -73,18 +73,18 @@ the main curves.
 |---|---|---|---|---|---|---|
 | function_tt: wrong decisions, whole detector, trimmed, +-5 mV with 300 mV overloads | at most 0 | 0 | - | - | extracted | met |
 | decisions: the same at every corner | at most 0 | 0 | 0 | 0 | extracted | met |
-| threshold: worst trip error of the 16 codes, DC and fast step, at VCORE (mV) | at most 15 | 1.76 | 1.19 | 2.57 | extracted | met |
-| delay: clock edge to DROOP into a buffer, 5 mV at the tap (ps) | at most 800 | 556.1 | 774.3 | 450.4 | extracted | met |
-| delay_stretch (stretch, gates nothing) (ps) | at most 500 | 556.1 | 774.3 | 450.4 | extracted | missed at tt and ss_cold |
-| offset_sigma: offset before trim, sigma of 30 samples (mV) | at most 6 | 4.35 | - | - | extracted | met |
-| residual_offset: offset after the trim search, worst of 10 samples (mV) | at most 2 | 0.83 | 0.65 | 0.92 | extracted | met |
-| trim_range: weaker side of the trim range (mV) | at least 18 | 26.89 | 18.50 | 34.14 | extracted | met |
-| trim_step: largest step between adjacent trim codes (mV) | at most 2.2 | 2.09 | 1.54 | 2.40 | extracted | missed at ff_hot, pending after three attempts |
-| kickback: peak disturbance at TAP (mV) | at most 5 | 3.54 | 2.54 | 4.84 | extracted | met |
-| power at 500 MS/s (uW) | at most 360 | 351.3 | - | - | extracted | met |
-| disabled_current, clock running (uA) | at most 1 | - | - | 0.286 | extracted | met |
-| noise_stretch: input-referred noise (stretch) (mV) | at most 0.8 | 0.55 | 0.46 | 0.65 | schematic preamplifier, extracted integration time | met |
-| model_delay: regeneration model against transistors at 5 mV (%) | at most 15 | 1.97 | 2.59 | 3.68 | model against extracted | met |
+| threshold: worst trip error of the 16 codes, DC and fast step, at VCORE (mV) | at most 15 | 2.08 | 1.46 | 2.67 | extracted | met |
+| delay: clock edge to DROOP into a buffer, 5 mV at the tap (ps) | at most 800 | 550.3 | 769.1 | 429.0 | extracted | met |
+| delay_stretch (stretch, gates nothing) (ps) | at most 500 | 550.3 | 769.1 | 429.0 | extracted | missed at tt and ss_cold |
+| offset_sigma: offset before trim, sigma of 30 samples (mV) | at most 6 | 4.79 | - | - | extracted | met |
+| residual_offset: offset after the trim search, worst of 10 samples (mV) | at most 2 | 0.68 | 0.64 | 1.09 | extracted | met |
+| trim_range: weaker side of the trim range (mV) | at least 18 | 26.63 | 18.19 | 33.86 | extracted | met |
+| trim_step: largest step between adjacent trim codes (mV) | at most 2.2 | 1.86 | 1.57 | 2.38 | extracted | missed at ff_hot, pending after three attempts |
+| kickback: peak disturbance at TAP (mV) | at most 5 | 3.45 | 2.57 | 4.49 | extracted | met |
+| power at 500 MS/s (uW) | at most 360 | 342.4 | - | - | extracted | met |
+| disabled_current, clock running (uA) | at most 1 | - | - | 0.285 | extracted | met |
+| noise_stretch: input-referred noise (stretch) (mV) | at most 0.8 | 0.56 | 0.47 | 0.66 | schematic preamplifier, extracted integration time | met |
+| model_delay: regeneration model against transistors at 5 mV (%) | at most 15 | 1.70 | 3.08 | 2.70 | model against extracted | met |
 | logic_bench: failures of the fd_ctrl testbench, reset test included | at most 0 | 0 | - | - | RTL | met |
 | logic_setup, logic_hold: worst slack of the routed fd_ctrl, slow and fast corners, 5% derate (ns) | at least 0 | 0.048, 0.154 | - | - | OpenROAD flow | met |
 | logic_route: violations after detailed routing | at most 0 | 0 | - | - | OpenROAD flow | met |
@@ -93,25 +93,26 @@ the main curves.
 | por_release: VDD at which fd_por releases the logic, slow ramp (V) | 1.42 to 1.55 | 1.490 | 1.478 | 1.485 | schematic | met |
 | por_ramps: power-up ramps that release too early, too late or without VREF | at most 0 | 0 | 0 | 0 | schematic | met |
 | por_release_delay: release after VDD passes 1.50 V on a 1 us ramp (us) | at most 0.1 | 0.052 | 0.049 | 0.048 | schematic | met |
+| kickback_first_edge: the first five edges after a reset as long as the kickback deck's operating point (mV) | at most 5 | 3.45 | 2.57 | 4.49 | extracted | met |
 | disabled_current_low_vdd: VDD 1.62 V, VCORE 1.98 V (uA) | at most 1 | - | - | 0.192 | extracted | met |
-| latch_time_constant: growth of QP - QN from 20 to 200 mV, 1 mV input (ps) | at most 60 | 54.2 | 86.7 | 45.2 | extracted | missed at ss_cold, pending |
+| latch_time_constant: growth of QP - QN from 20 to 200 mV, 1 mV input (ps) | at most 60 | 53.9 | 86.4 | 45.0 | extracted | missed at ss_cold, pending |
 | divider_ratio_code0 and code15: sigma of the tap ratio, 30 samples (%) | at most 0.06 | 0.030, 0.030 | - | - | schematic | met |
-| model_clock: the model's clock buffer delay (ps) | at most 130 | 58.4 | 78.3 | 47.5 | model, fitted on extracted | met |
-| model_output: the model's SR latch delay (ps) | at most 150 | 67.5 | 121.8 | 59.1 | model, fitted on extracted | met |
+| model_clock: the model's clock buffer delay (ps) | at most 130 | 59.5 | 79.8 | 48.5 | model, fitted on extracted | met |
+| model_output: the model's SR latch delay (ps) | at most 150 | 67.6 | 121.8 | 59.3 | model, fitted on extracted | met |
 | metastable_runts: runt pulses on DROOP as the input is moved to the trip | at most 0 | 0 | 0 | 0 | extracted | met |
 | metastable_window: evaluation window left over by the longest resolution reached (ps) | at most 0 | 0 | 0 | 0 | extracted | met |
-| core_decision (signoff/core.toml): CLKI to QP or QN at 5 mV (ps) | at most 430 | 382.3 | 509.4 | 304.7 | extracted | missed at ss_cold, pending |
+| core_decision (signoff/core.toml): CLKI to QP or QN at 5 mV (ps) | at most 430 | 376.6 | 501.8 | 300.9 | extracted | missed at ss_cold, pending |
 
 The wake-up time from EN to the first comparator clock is 1027.6 ns at every corner (extracted,
-wake_ns of the wake bench in the same run), and the first decisions see at least 3.96 mV of the
+wake_ns of the wake bench in the same run), and the first decisions see at least 3.97 mV of the
 5 mV that the wake bench sets. After the power-up on the 0.25 us ramp, PORB rose at VDD = 1.708 V, the
-first comparator clock came 513 edges later and the first decisions saw 4.14 mV. On a 1 us
+first comparator clock came 513 edges later and the first decisions saw 4.13 mV. On a 1 us
 ramp the power-up holds at every corner, but at ss_cold the first decisions saw only 1.50 mV
 (run power-up). The trim step misses at ff_hot because the step follows I/gm of
 the input pair, which runs in strong inversion and spreads about 1.9 times from ss_cold to
 ff_hot; runs core-sizing holds the three attempts and the analysis. The latch time constant
 and the core's decision time miss at ss_cold on the drawn core, whose latch outputs carry
-4.8 fF of wiring each and now the SR latch's decision pair; the whole delay keeps 3% of margin
+4.8 fF of wiring each and now the SR latch's decision pair; the whole delay keeps 4% of margin
 to its row. The SR latch was rebuilt in this run's design so that DROOP shows no runt pulse near
 the trip, which cost 68 ps of delay at ss_cold and 37 uW at tt (run runt-fix).
 
@@ -147,8 +148,10 @@ input drains each side holds its trim array, three rows of eleven lvt units whos
 one poly line per row. Every row is contacted once, at its inner end, on a metal2 spine that
 carries XP (or XN) straight up past the equalizer and reset switches to the latch input gates.
 The code lines of the units rise to a bus above the array and on to the trim drivers in the top
-corners. The tail, the precharge diode and the source precharge are stacked on the axis, and
-the clock comes down to the tail on metal4. A substrate ring surrounds the NMOS and a well ring
+corners. From the tail, CS rises up the axis on metal2 to the source precharge's share switch
+above the latch PMOS; the two halves of its reservoir fill a row at the top of the well, and its
+charger stands with a substrate tap in a row above the well, where the clock comes in and runs
+down the axis to the tail on metal4. A substrate ring surrounds the NMOS below and a well ring
 the PMOS.
 
 ![fd_core layout](doc/fd_core_layout.png)
@@ -161,16 +164,15 @@ Results it ended SIGNOFF OPEN; runs/core-layout records the layout's own runs:
 | Check or figure | Result |
 |---|---|
 | DRC, KLayout and Magic | no violation |
-| LVS | 103 devices and 12 ports match |
-| size | 23.16 um by 23.14 um (535.92 um2) |
+| LVS | 105 devices and 12 ports match |
+| size | 23.16 um by 27.97 um (647.79 um2) |
 | wiring on XP and on XN | 6.81 and 6.81 fF (extracted) |
-| wiring on CS, QP and QN | 8.40, 4.80 and 4.85 fF (extracted) |
-| core_decision, CLKI to QP or QN, at most 430 ps | tt 354.1, ss_cold 478.8, ff_hot 278.2 ps (extracted, CI run) |
+| wiring on CS, QP and QN | 10.54, 4.80 and 4.86 fF (extracted) |
+| core_decision, CLKI to QP or QN, at most 430 ps | tt 376.6, ss_cold 501.8, ff_hot 300.9 ps (extracted, CI run) |
 
 The decision time misses its row at ss_cold; the row is on the pending list. The bench drives
-CLKI through the real clock buffer, so the 8 um CLKI driver of the CI run gives 478.8 ps there
-against the 485.7 ps of the layout's own run (runs core-layout). Every bench of signoff/droop.toml that holds fd_core simulates this
-extraction, at every corner.
+CLKI through the real clock buffer (runs core-layout holds the layout's earlier runs). Every
+bench of signoff/droop.toml that holds fd_core simulates this extraction, at every corner.
 
 Only the wake bench simulates the 512-cycle wake-up. The decide, threshold and power benches
 start the whole detector running: EN is high from the start, an .ic on the master node of each

@@ -15,6 +15,41 @@ thirty, and power and disabled once.
 The plan's budget is the CPU per run in the table of Fogbank-Droop architecture, section
 Verification, and a whole run within 30 minutes on 8 cores.
 
+## CI run with the charge-sharing source precharge: commit e1f200a
+
+`.ci/run` on a clean clone of commit e1f200a, in which the source precharge charges a reservoir
+while CLKI is high and shares it onto CS while CLKI is low, with an empty HOME, on 2026-12-26:
+it built the fd_ctrl netlist and the layout of fd_core, passed the 206 pytest cases, and ended
+SIGNOFF OPEN for both configurations with exit 0, every failing row (trim_step,
+latch_time_constant and core_decision) on the pending list, and all four planted faults caught.
+Wall time 19 min 7 s, user CPU 7059 s and system CPU 111 s for the whole script.
+
+| Bench | Runs | Longest run, wall (s) | Largest CPU of one run (s) | CPU of all runs (s) |
+|---|---|---|---|---|
+| core | 3 | 2 | 2 | 6 |
+| decide | 3 | 174 | 174 | 484 |
+| delay | 6 | 18 | 19 | 98 |
+| disabled | 1 | 168 | 164 | 164 |
+| divider | 17 | 0 | 1 | 4 |
+| flow | 1 | 68 | 49 | 49 |
+| kickback | 3 | 4 | 5 | 13 |
+| latch | 3 | 2 | 3 | 7 |
+| logic | 2 | 0 | 0 | 0 |
+| metastable | 3 | 228 | 226 | 461 |
+| model | 6 | 44 | 43 | 202 |
+| noise | 3 | 1 | 2 | 4 |
+| offset | 30 | 22 | 23 | 511 |
+| por | 3 | 19 | 20 | 54 |
+| power | 1 | 60 | 60 | 60 |
+| threshold | 3 | 388 | 386 | 1074 |
+| trim | 30 | 18 | 19 | 371 |
+| trimlaw | 3 | 118 | 118 | 339 |
+| wake | 7 | 591 | 591 | 3104 |
+
+The benches took 7005 s of CPU in all, 195 s inside the 7200 s budget; on 2 cores this CPU
+would take about 58 minutes, inside the 120 minutes of a CI run there. The kickback deck now
+reads a third window, the first five edges, at no visible cost (13 s for its three runs).
+
 ## CI run with the rig on KLU: commit 3dc8f78
 
 `.ci/run` on a clean clone of commit 3dc8f78, which moves the command benches' rig onto
