@@ -370,11 +370,11 @@ the trip at the mean load, a supply resonance at 101 MHz with a Q of 3 excited b
 steps, and a slow IR drop. The divider's fast and DC paths, the worst residual offset of the trim
 bench and the noise estimate of each corner, the delay law and the unresolved decisions all
 enter. From the first sampling edge below the trip to the DROOP edge that reports it, the median
-latency is 0.59 to 0.61 ns at tt, 0.83 to 0.86 ns at ss_cold and 0.48 to 0.50 ns at ff_hot, and
-the longest, one cycle later, 2.6 to 3.1 ns (model). Droops that cross the trip by less than the
+latency is 0.589 to 0.605 ns at tt, 0.825 to 0.850 ns at ss_cold and 0.480 to 0.495 ns at ff_hot,
+and the longest, one cycle later, 2.5 to 3.1 ns (model). Droops that cross the trip by less than the
 offset and noise for a single edge are missed. Outside a guard band of 5 mV of VCORE around the
 trip one bit in the six records was wrong, a missed bit at code 15 at ff_hot, where the offset
-and noise at VCORE are about twice what they are at the tap. At ss_cold 25 and 34 decisions in a
+and noise at VCORE are about twice what they are at the tap. At ss_cold 21 and 29 decisions in a
 million were left unresolved and held. The CI run itself makes a short record of
 100,000 cycles at tt with the residual offset and the noise at their limits (2 mV and 0.8 mV):
 90 droop events, the longest latency 2.64 ns, and no wrong bit outside the guard band (model,
