@@ -24,7 +24,7 @@ XMPN XN CLKI VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * that the pair itself leaves (extracted).
 * share switch: low VT to pass the reservoir down towards CS; 0.35 um is the device's least length
 XMPC CS CLKI PCS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* charger: low VT for a higher reservoir level; it fills PCS well within the high phase
+* charger: a follower from VDD, low VT for a higher reservoir level
 XMCH PCS CLKI VDD VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reservoir: a PMOS capacitor in the well, in two halves; sized so that between decisions CS
 * starts at ff_hot no higher than a long reset leaves it
