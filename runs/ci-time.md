@@ -15,6 +15,43 @@ thirty, and power and disabled once.
 The plan's budget is the CPU per run in the table of Fogbank-Droop architecture, section
 Verification, and a whole run within 30 minutes on 8 cores.
 
+## CI run on the records of that design: commit e4cb35d
+
+`.ci/run` on a clean clone of commit e4cb35d, which holds the design of e1f200a with its
+records, the README, the datasheet and one comment of ip/fd_preamp.sp changed, with an empty
+HOME, on 2026-12-26: it ended as the run on e1f200a below, SIGNOFF OPEN for both
+configurations with exit 0, the same three rows failing on the pending list, all four faults
+caught, and the same figures line, value for value. Wall time 22 min 24 s, user CPU 8548 s and
+system CPU 123 s for the whole script.
+
+| Bench | Runs | Longest run, wall (s) | Largest CPU of one run (s) | CPU of all runs (s) |
+|---|---|---|---|---|
+| core | 3 | 2 | 3 | 8 |
+| decide | 3 | 188 | 188 | 555 |
+| delay | 6 | 21 | 21 | 108 |
+| disabled | 1 | 218 | 216 | 216 |
+| divider | 19 | 0 | 1 | 6 |
+| flow | 1 | 75 | 58 | 58 |
+| kickback | 3 | 6 | 7 | 16 |
+| latch | 3 | 3 | 4 | 10 |
+| logic | 2 | 0 | 1 | 1 |
+| metastable | 3 | 264 | 263 | 574 |
+| model | 6 | 42 | 42 | 206 |
+| noise | 3 | 2 | 3 | 6 |
+| offset | 30 | 24 | 25 | 553 |
+| por | 3 | 18 | 18 | 49 |
+| power | 1 | 90 | 90 | 90 |
+| threshold | 3 | 432 | 429 | 1255 |
+| trim | 30 | 20 | 21 | 462 |
+| trimlaw | 3 | 146 | 145 | 421 |
+| wake | 7 | 716 | 714 | 3902 |
+
+The benches took 8496 s of CPU in all, 1296 s over the 7200 s budget, for the same simulations
+that took 7005 s an hour before: most benches took 10 to 30% more CPU (threshold 1255 s
+against 1074 s, wake 3902 s against 3104 s), power 50% more, model 2% more and por 9% less, so
+the machine gave less CPU work per second than in that run. On 2 cores this CPU would take
+about 71 minutes, inside the 120 minutes of a CI run there.
+
 ## CI run with the charge-sharing source precharge: commit e1f200a
 
 `.ci/run` on a clean clone of commit e1f200a, in which the source precharge charges a reservoir
