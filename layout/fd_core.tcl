@@ -716,8 +716,17 @@ box_around locali 0 $charger_clock 0.165 0.085
 mcon 0 $charger_clock x
 stack 0 $charger_clock x
 via3 0 $charger_clock wide
-# a substrate tap above them, for the latch-up rule
+# a substrate tap above them, for the latch-up rule, tied to VSS on metal3 up each side of the
+# cell from the substrate ring's side strips
 tap p -1.5 [expr {$charger_clock + 0.4}] 1.5 [expr {$charger_clock + 0.81}]
+set tap_y [expr {$charger_clock + 0.605}]
+foreach side {-1 1} {
+    set edge [expr {$side * ($ring_x - 0.205)}]
+    set inner [expr {$side * 1.2}]
+    stack $edge [expr {$ring_top - 1.2}]
+    stack $inner $tap_y x
+    wire metal3 0.3 $edge [expr {$ring_top - 1.2}] $edge $tap_y $inner $tap_y
+}
 set cell_top [expr {$charger_clock + 1.0}]
 
 # rings and the well

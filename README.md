@@ -151,7 +151,8 @@ The code lines of the units rise to a bus above the array and on to the trim dri
 corners. From the tail, CS rises up the axis on metal2 to the source precharge's share switch
 above the latch PMOS; the two halves of its reservoir fill a row at the top of the well, and its
 charger stands with a substrate tap in a row above the well, where the clock comes in and runs
-down the axis to the tail on metal4. A substrate ring surrounds the NMOS below and a well ring
+down the axis to the tail on metal4; metal3 lines up both sides of the cell tie that tap to the
+substrate ring. A substrate ring surrounds the NMOS below and a well ring
 the PMOS.
 
 ![fd_core layout](doc/fd_core_layout.png)
