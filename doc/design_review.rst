@@ -206,7 +206,8 @@ row or run that covers each. Figures on the drawn core are extracted.
      - Exchanging INP and INN placed the offset in the input network (the kick through Ct and
        the 50 Ohm VCORE source, and Cref larger than the tap at code 0) and in the input common
        mode at the ends of the law. Two centring units move the law by one LSB, and the units
-       are nfet_01v8_lvt, whose step spreads 1.68 times. The carry step was within 2% of the average step before and after.
+       are nfet_01v8_lvt, whose step spreads 1.68 times. The carry step was within 2% of the
+       average step before and after.
      - trim_range met, 18.61 mV at ss_cold extracted; trim_step missed after three attempts,
        2.44 mV at ff_hot extracted (runs core-sizing and ci-time), on the pending list with its
        analysis: the input pair runs in strong inversion, and I/gm spreads about 1.9 times.

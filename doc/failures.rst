@@ -226,9 +226,10 @@ No path from VDD to CS may conduct through the low phase, since a MOS path creep
 its subthreshold tail for as long as the reset lasts. A diode gated off by XP and XN once they
 rise precharged nothing that the input pair did not, and two diodes in series still crept (4.93
 mV). Chargers gated by XP and XN that fill a reservoir to VDD while the outputs are low held the
-kick (4.73 mV), but their turn-on coupled the reservoir back onto XP and XN near the latch
-trigger: trim_range fell to 17.94 mV at ss_cold and the step at tt rose to 2.29 mV, past both
-limits. The reservoir now charges through an lvt NMOS gated by CLKI and is shared onto CS by the
+kick (4.73 mV), but trim_range fell to 17.94 mV at ss_cold and the step at tt rose to 2.29 mV,
+past both limits; taking their gate area off the latch input devices left the step at tt at 2.27
+mV, so the cause is more likely their turn-on, which couples the reservoir back onto XP and XN
+near the latch trigger, than their load. The reservoir now charges through an lvt NMOS gated by CLKI and is shared onto CS by the
 lvt PMOS switch while CLKI is low; after any reset the input pair's leakage holds CS at 0.57 to
 0.69 V, and the kick is 4.49 mV at ff_hot (extracted, run ci-time; the attempts were screened on
 the previous cut's extracted netlist with the precharge edited in it). At ss_cold the reservoir reaches

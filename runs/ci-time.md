@@ -15,6 +15,43 @@ thirty, and power and disabled once.
 The plan's budget is the CPU per run in the table of Fogbank-Droop architecture, section
 Verification, and a whole run within 30 minutes on 8 cores.
 
+## CI run with the charger's substrate tap tied to VSS: commit c880dc4
+
+`.ci/run` on a clean clone of commit c880dc4, which joins the substrate tap above the charger to
+the substrate ring on metal3, with an empty HOME, on 2026-12-26: SIGNOFF OPEN for both
+configurations with exit 0, the same three rows failing on the pending list and all four faults
+caught. The wiring of the extracted core grew from 142.2 to 143.5 fF, none of it on XP, XN, CS,
+QP or QN, and every figure that the documents give stayed the same at their rounding (threshold
+2.6735 against 2.6728 mV, delay 769.06 against 769.05 ps, power 342.41 against 342.40 uW). Wall
+time 20 min 51 s, user CPU 8099 s and system CPU 120 s for the whole script.
+
+| Bench | Runs | Longest run, wall (s) | Largest CPU of one run (s) | CPU of all runs (s) |
+|---|---|---|---|---|
+| core | 3 | 2 | 3 | 7 |
+| decide | 3 | 189 | 188 | 475 |
+| delay | 6 | 22 | 22 | 115 |
+| disabled | 1 | 196 | 194 | 194 |
+| divider | 17 | 0 | 1 | 5 |
+| flow | 1 | 73 | 57 | 57 |
+| kickback | 3 | 6 | 7 | 16 |
+| latch | 3 | 4 | 4 | 10 |
+| logic | 2 | 1 | 1 | 1 |
+| metastable | 3 | 251 | 249 | 504 |
+| model | 6 | 44 | 44 | 209 |
+| noise | 3 | 2 | 2 | 6 |
+| offset | 30 | 22 | 23 | 521 |
+| por | 3 | 21 | 21 | 58 |
+| power | 1 | 51 | 51 | 51 |
+| threshold | 3 | 437 | 435 | 1202 |
+| trim | 30 | 19 | 19 | 475 |
+| trimlaw | 3 | 136 | 135 | 369 |
+| wake | 7 | 646 | 643 | 3760 |
+
+The benches took 8035 s of CPU in all, 835 s over the 7200 s budget. Of the three runs of this
+design today, on the same simulations, one came inside the budget (7005 s) and two did not
+(8496 and 8035 s); the row ci_time on the pending list holds the miss. On 2 cores 8035 s would
+take about 67 minutes, inside the 120 minutes of a CI run there.
+
 ## CI run on the records of that design: commit e4cb35d
 
 `.ci/run` on a clean clone of commit e4cb35d, which holds the design of e1f200a with its
