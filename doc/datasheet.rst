@@ -4,9 +4,10 @@ Fogbank-Droop datasheet
 Fogbank-Droop is a clocked supply-droop detector for the core rail of a processor or
 accelerator, on SKY130. On every rising edge of its 500 MHz clock it compares VCORE, through a
 compensated divider, with a trip point from 1.50 to 1.95 V set by a 4-bit code, and within 0.8 ns
-its DROOP output tells whether the rail was below the trip at that edge. Each bit depends
-only on its own sample. The comparator needs one clock: an NMOS integrating preamplifier drives
-a PMOS-input latch directly, and a 5-bit capacitor trim cancels its offset.
+its DROOP output tells whether the rail was below the trip at that edge. Each bit is decided on
+its own sample, though the trip of a sample still moves a little after a decision and further
+after a large input (Known limitations). The comparator needs one clock: an NMOS integrating
+preamplifier drives a PMOS-input latch directly, and a 5-bit capacitor trim cancels its offset.
 
 Every figure below is tagged with the netlist it comes from and the run that printed it. A
 figure tagged extracted comes from a bench that simulates the drawn fd_core from its
@@ -35,7 +36,8 @@ Pins
        compares VDD with it
    * - CLK
      - input
-     - 500 MHz, 50% duty; the decision is taken on the rising edge
+     - 500 MHz, 50% duty; the decision is taken on the rising edge; the decision delay below
+       holds for 50 ps edges
    * - EN
      - input, static
      - high enables the detector; low switches the divider, the comparator clock and the
@@ -85,7 +87,8 @@ the next sample.
 
 The trim code is found for each part by sweeping the TRIM pins, as the benches do at each
 corner: with VCORE at the trip of code 0, the search looks for the code at which the decision
-turns.
+turns, then finds the trip of that code and of the code before it by moving VCORE, and keeps
+the code whose trip lies nearer the nominal trip.
 
 Electrical characteristics
 --------------------------
@@ -106,7 +109,7 @@ are referred to the divider tap; at VCORE they are larger by 1/r, from 1/0.600 a
      - Unit
      - Limit
      - Tag
-   * - Decision delay, CLK to DROOP into a sky130_fd_sc_hd buffer, 5 mV at the tap
+   * - Decision delay, CLK to DROOP into a sky130_fd_sc_hd__buf_1, 5 mV at the tap
      - 429.0
      - 550.3
      - 769.1
@@ -419,6 +422,10 @@ Known limitations
   differ by 0.20 mV at tt, about 0.1 mV at ss_cold and 0.20 mV at ff_hot (extracted core, the
   CI run); with narrower restore stacks in the SR latch they differed by 0.77 mV at ss_cold
   (run runt-fix). Part of it is the kick of that decision held on the 45 kOhm source of the tap.
+- An overload moves the trip of the next sample further than an ordinary decision does, toward
+  the overload's decision, and the divider settles from it too. This move was not measured on
+  this design; the benches check only that the decisions at 5 mV of the other sign, right after
+  300 mV overloads of either sign, are right.
 - Near metastability the model is pessimistic at ss_cold, where the fitted tau exceeds the slope
   of the transistor delay.
 - Power at tt is 342.4 uW against 360 uW; the SR latch's decision pair draws current from its

@@ -39,7 +39,7 @@ preamplifier outputs start regeneration and, while they are high, hold the latch
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | VCORE | input | sensed rail, 1.50 to 1.98 V |
 | VREF | input | 0.9 V reference, needed from power-up on, since fd_por compares VDD with it |
-| CLK | input | 500 MHz, decision on the rising edge |
+| CLK | input | 500 MHz, decision on the rising edge; the delay row holds for 50 ps edges |
 | EN | input, static | low turns the divider, the comparator clock and the logic off; may be tied high |
 | THR[3:0] | input, static | trip point 1.50 V + 30 mV x THR |
 | TRIM[4:0] | input, static | offset trim, offset binary, zero between codes 15 and 16 |
@@ -74,7 +74,7 @@ the main curves.
 | function_tt: wrong decisions, whole detector, trimmed, +-5 mV with 300 mV overloads | at most 0 | 0 | - | - | extracted | met |
 | decisions: the same at every corner | at most 0 | 0 | 0 | 0 | extracted | met |
 | threshold: worst trip error of the 16 codes, DC and fast step, at VCORE (mV) | at most 15 | 2.08 | 1.46 | 2.67 | extracted | met |
-| delay: clock edge to DROOP into a buffer, 5 mV at the tap (ps) | at most 800 | 550.3 | 769.1 | 429.0 | extracted | met |
+| delay: clock edge to DROOP into a sky130_fd_sc_hd__buf_1, 5 mV at the tap (ps) | at most 800 | 550.3 | 769.1 | 429.0 | extracted | met |
 | delay_stretch (stretch, gates nothing) (ps) | at most 500 | 550.3 | 769.1 | 429.0 | extracted | missed at tt and ss_cold |
 | offset_sigma: offset before trim, sigma of 30 samples (mV) | at most 6 | 4.79 | - | - | extracted | met |
 | residual_offset: offset after the trim search, worst of 10 samples (mV) | at most 2 | 0.68 | 0.64 | 1.09 | extracted | met |
