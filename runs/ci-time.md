@@ -15,6 +15,41 @@ thirty, and power and disabled once.
 The plan's budget is the CPU per run in the table of Fogbank-Droop architecture, section
 Verification, and a whole run within 30 minutes on 8 cores.
 
+## CI run on the documents of issue 22: commit 29d7afa
+
+`.ci/run` on a clean clone of commit 29d7afa, which changes only the README and the datasheet
+from c880dc4, with an empty HOME, on 2026-12-27 on a new machine of the same kind (8 cores, AMD
+EPYC, 2.45 GHz): SIGNOFF OPEN for both configurations with exit 0, the same three rows failing
+on the pending list, all four faults caught, and the same figures line, value for value. Every
+simulation took about half as much CPU again as in the run on c880dc4: wall time 32 min 51 s,
+over the 30 minutes of the budget, user CPU 12058 s and system CPU 155 s for the whole script.
+The sampler caught no run of the core bench, whose three runs take 2 to 3 s.
+
+| Bench | Runs | Longest run, wall (s) | Largest CPU of one run (s) | CPU of all runs (s) |
+|---|---|---|---|---|
+| decide | 3 | 218 | 251 | 750 |
+| delay | 4 | 29 | 29 | 98 |
+| disabled | 1 | 348 | 343 | 343 |
+| divider | 20 | 0 | 1 | 7 |
+| flow | 1 | 83 | 62 | 62 |
+| kickback | 3 | 10 | 10 | 29 |
+| latch | 3 | 4 | 4 | 12 |
+| logic | 2 | 0 | 1 | 1 |
+| metastable | 3 | 324 | 319 | 640 |
+| model | 6 | 51 | 51 | 296 |
+| noise | 3 | 3 | 3 | 8 |
+| offset | 30 | 30 | 31 | 697 |
+| por | 3 | 19 | 20 | 58 |
+| power | 1 | 112 | 112 | 112 |
+| threshold | 3 | 588 | 620 | 1755 |
+| trim | 30 | 28 | 29 | 641 |
+| trimlaw | 3 | 184 | 183 | 543 |
+| wake | 7 | 1113 | 1108 | 5910 |
+
+The benches took 11962 s of CPU in all, 4762 s over the 7200 s budget; on 2 cores this CPU
+would take about 100 minutes, inside the 120 minutes of a CI run there. The row ci_time on the
+pending list holds the miss, now of the wall time too.
+
 ## CI run with the charger's substrate tap tied to VSS: commit c880dc4
 
 `.ci/run` on a clean clone of commit c880dc4, which joins the substrate tap above the charger to
