@@ -229,8 +229,9 @@ mV). Chargers gated by XP and XN that fill a reservoir to VDD while the outputs 
 kick (4.73 mV), but trim_range fell to 17.94 mV at ss_cold and the step at tt rose to 2.29 mV,
 past both limits; taking their gate area off the latch input devices left the step at tt at 2.27
 mV, so the cause is more likely their turn-on, which couples the reservoir back onto XP and XN
-near the latch trigger, than their load. The reservoir now charges through an lvt NMOS gated by CLKI and is shared onto CS by the
-lvt PMOS switch while CLKI is low; after any reset the input pair's leakage holds CS at 0.57 to
-0.69 V, and the kick is 4.49 mV at ff_hot (extracted, run ci-time; the attempts were screened on
-the previous cut's extracted netlist with the precharge edited in it). At ss_cold the reservoir reaches
-only 0.88 V and the switch passes little of it, so CS starts where the pair leaves it.
+near the latch trigger, than their load. The reservoir now charges through an lvt NMOS gated by
+CLKI and is shared onto CS by the lvt PMOS switch while CLKI is low; after any reset the input
+pair's leakage holds CS at 0.57 to 0.69 V, and the kick is 4.49 mV at ff_hot (extracted, run
+ci-time; the attempts were screened on the previous cut's extracted netlist with the precharge
+edited in it). At ss_cold the reservoir reaches only 0.88 V and the switch passes little of it,
+so CS starts where the pair leaves it.

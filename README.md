@@ -152,8 +152,7 @@ corners. From the tail, CS rises up the axis on metal2 to the source precharge's
 above the latch PMOS; the two halves of its reservoir fill a row at the top of the well, and its
 charger stands with a substrate tap in a row above the well, where the clock comes in and runs
 down the axis to the tail on metal4; metal3 lines up both sides of the cell tie that tap to the
-substrate ring. A substrate ring surrounds the NMOS below and a well ring
-the PMOS.
+substrate ring. A substrate ring surrounds the NMOS below and a well ring the PMOS.
 
 ![fd_core layout](doc/fd_core_layout.png)
 
