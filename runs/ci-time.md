@@ -15,6 +15,41 @@ thirty, and power and disabled once.
 The plan's budget is the CPU per run in the table of Fogbank-Droop architecture, section
 Verification, and a whole run within 30 minutes on 8 cores.
 
+## CI run after the review of that change: commit 8cd0041
+
+`.ci/run` on a clean clone of commit 8cd0041, which from 29d7afa rewraps lines of the README and
+of one failure note and rewords the row ci_time on the pending list, with an empty HOME, on
+2026-12-27 on the same machine as the run on 29d7afa: SIGNOFF OPEN for both configurations with
+exit 0, the same three rows failing on the pending list, all four faults caught, and the same
+figures line, value for value. Wall time 32 min 29 s, over the 30 minutes of the budget, user
+CPU 12416 s and system CPU 156 s for the whole script.
+
+| Bench | Runs | Longest run, wall (s) | Largest CPU of one run (s) | CPU of all runs (s) |
+|---|---|---|---|---|
+| core | 3 | 2 | 3 | 9 |
+| decide | 3 | 248 | 246 | 728 |
+| delay | 6 | 27 | 28 | 147 |
+| disabled | 1 | 390 | 386 | 386 |
+| divider | 21 | 0 | 1 | 7 |
+| flow | 1 | 84 | 61 | 61 |
+| kickback | 3 | 13 | 14 | 34 |
+| latch | 3 | 5 | 5 | 13 |
+| logic | 2 | 1 | 1 | 2 |
+| metastable | 3 | 321 | 316 | 631 |
+| model | 6 | 59 | 58 | 310 |
+| noise | 3 | 3 | 3 | 8 |
+| offset | 30 | 28 | 29 | 715 |
+| por | 3 | 22 | 22 | 64 |
+| power | 1 | 135 | 135 | 135 |
+| threshold | 3 | 607 | 602 | 1778 |
+| trim | 30 | 27 | 27 | 700 |
+| trimlaw | 3 | 201 | 198 | 571 |
+| wake | 7 | 1096 | 1090 | 6064 |
+
+The benches took 12363 s of CPU in all, 5163 s over the 7200 s budget; on 2 cores this CPU
+would take about 103 minutes, inside the 120 minutes of a CI run there. The row ci_time on the
+pending list holds the miss.
+
 ## CI run on the documents of issue 22: commit 29d7afa
 
 `.ci/run` on a clean clone of commit 29d7afa, which changes only the README and the datasheet
