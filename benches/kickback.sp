@@ -3,7 +3,9 @@ kickback at the tap and at the reference, analog front at code 0
 * The logic is static in operation, so its outputs for code 0 come from sources here.
 * The tap sits 5 mV above the trip, then 5 mV below it from edge 13 on. The operating point
 * has CLKI low, the state that a long reset such as the wake-up leaves, so the first edge at
-* 0.5 ns is the first decision after enable.
+* 0.5 ns is the first decision after enable. A second run holds VCORE at 1.98 V, the top of the
+* sensing range and well above the trip at code 0, where the TAP-side input device takes the
+* whole tail current.
 .param above = {(0.9 + 0.005) / 0.6}
 .param below = {(0.9 - 0.005) / 0.6}
 
@@ -127,5 +129,20 @@ echo "refi_mv = $&kick_ref"
 echo "difference_mv = $&kick_diff"
 echo "output_no_droop_v = $&output_no_droop"
 echo "output_droop_v = $&output_droop"
+
+* VCORE held at 1.98 V from the same operating point, edges 1 to 12, read from TAP's settled
+* level before the first edge
+alterparam above=1.98
+alterparam below=1.98
+reset
+tran 5p 24.5n 0 50p
+meas tran rail_tap find v(tap) at=0.45n
+meas tran rail_tap_max max v(tap) from=0.45n to=24.5n
+meas tran rail_tap_min min v(tap) from=0.45n to=24.5n
+meas tran rail_out find v(dout) at=20.4n
+let rail_kick = max(rail_tap_max - rail_tap, rail_tap - rail_tap_min) * 1e3
+let output_rail = rail_out
+echo "rail_kickback_mv = $&rail_kick"
+echo "output_rail_v = $&output_rail"
 .endc
 .end

@@ -158,12 +158,20 @@ are referred to the divider tap; at VCORE they are larger by 1/r, from 1/0.600 a
      - mV
      - at most 2.2, missed at ff_hot
      - extracted
-   * - Kickback at TAP, peak, the first decision after a long reset included
+   * - Kickback at TAP, peak, tap 5 mV about the trip, the first decision after a long reset
+       included
      - 2.57
      - 3.45
      - 4.49
      - mV
      - at most 5
+     - extracted
+   * - Kickback at TAP, peak, VCORE held at 1.98 V at code 0
+     - 4.39
+     - 5.52
+     - 6.44
+     - mV
+     - at most 5, missed at tt and ff_hot
      - extracted
    * - Input-referred noise, estimate from .noise
      - 0.47
@@ -236,7 +244,9 @@ are referred to the divider tap; at VCORE they are larger by 1/r, from 1/0.600 a
      - project, at most 0.06
      - schematic
 
-All figures come from the CI run on commit e1f200a (run ci-time). The logic closes the stock
+All figures come from the CI run on commit e1f200a (run ci-time), except the kickback with VCORE
+held at 1.98 V, which comes from the runs of 2026-12-30 on the same circuit (run
+kickback-high-rail). The logic closes the stock
 OpenROAD flow on sky130hd with a setup slack of 0.048 ns at the slow corner and a hold slack of
 0.154 ns at the fast one, both with a 5% derate, and no routing violation; its self-checking
 testbench passes all of its checks (the same run).
@@ -417,6 +427,15 @@ Known limitations
   decision time 501.8 ps against 430 ps (extracted). QP and QN carry 4.8 fF of wiring each in the
   drawn core and the SR latch's decision pair as load. The whole delay keeps 4% of margin to
   its limit at ss_cold.
+- The kickback at TAP exceeds its 5 mV when VCORE sits well above the trip, the usual state of
+  the rail. With VCORE held at 1.98 V at code 0, 288 mV above the trip at the tap, the tap moves
+  by 6.44 mV at ff_hot, 5.52 mV at tt and 4.39 mV at ss_cold (extracted, run
+  kickback-high-rail), against 4.49 mV at most with the tap 5 mV from the trip. At the crossings
+  it reached 6.09 mV at ff_hot with VDD at 1.62 V and 5.43 mV at ss_cold with low capacitance
+  (run crossings). At the end of
+  each evaluation the TAP-side input device is in deep triode, and its channel charge grows with
+  the tap's level. DROOP read in the tenth cycle of that run was low at every corner, as it
+  should be.
 - The trip depends on the previous decision. In the metastability search, which starts each
   decision from the same state, the trips after a decision for DROOP and after one against it
   differ by 0.20 mV at tt, about 0.1 mV at ss_cold and 0.20 mV at ff_hot (extracted core, the

@@ -303,3 +303,9 @@ row or run that covers each. Figures on the drawn core are extracted.
      - medium
      - Charge-sharing precharge, no path from VDD in reset.
      - row kickback_first_edge.
+   * - N4
+     - With VCORE at 1.98 V at code 0, the TAP-side input device's channel charge kicks TAP
+       6.44 mV at ff_hot.
+     - medium
+     - None found. Clock-driven cancellation met the kick but lost trim_range at ss_cold.
+     - row kickback_high_rail, open (run kickback-high-rail).

@@ -235,3 +235,20 @@ pair's leakage holds CS at 0.57 to 0.69 V, and the kick is 4.49 mV at ff_hot (ex
 ci-time; the attempts were screened on the previous cut's extracted netlist with the precharge
 edited in it). At ss_cold the reservoir reaches only 0.88 V and the switch passes little of it,
 so CS starts where the pair leaves it.
+
+Kick grows with the tap's height
+--------------------------------
+The kickback deck held the tap 5 mV about the trip, where the input pair shares the tail
+current. Held at VCORE = 1.98 V at code 0, 288 mV above the trip at the tap, the same deck
+moves TAP by 6.44 mV at ff_hot and 5.52 mV at tt against at most 5 mV (extracted, row
+kickback_high_rail, run kickback-high-rail). At the end of each evaluation XP, XN and CS are at
+0 V, so the TAP-side device sits in deep triode with a channel charge of about
+Cox W L (VTAP - VT), drawn from the tap. That charge grows with the tap's level. CS also starts
+higher before the edge when the tap is high (0.90 V at ff_hot before the first edge), but that
+adds only the 0.9 mV overshoot before TAP settles at -5.6 mV.
+
+No fix was found that keeps the other rows. Devices on each input with their source and drain on
+CLKI give the charge back as the clock rises, and brought the kick to 4.48 mV at ff_hot drawn and
+extracted. They took trim_range at ss_cold from 18.19 to 17.65 mV against at least 18, and the
+power at tt to 357.8 uW against 360. A resistor between them and CLKI took out part of the added
+delay but none of the trim loss. The circuit was left as it was, and the row stays open.

@@ -59,8 +59,8 @@ and none toggles while disabled.
 
 ## Results
 
-All figures below come from one run: `.ci/run` on a clean clone of commit e1f200a on
-2026-12-26, in which both configurations ended OPEN on their rows, every failing row on the
+All figures below but those of the row kickback_high_rail come from one run: `.ci/run` on a
+clean clone of commit e1f200a on 2026-12-26, in which both configurations ended OPEN on their rows, every failing row on the
 pending list (run ci-time). A figure tagged extracted comes from a bench that simulates the
 drawn fd_core from its extraction (capacitance only) with the other blocks from their
 schematics; one tagged schematic involves no drawn block, and model figures come from the
@@ -94,6 +94,7 @@ the main curves.
 | por_ramps: power-up ramps that release too early, too late or without VREF | at most 0 | 0 | 0 | 0 | schematic | met |
 | por_release_delay: release after VDD passes 1.50 V on a 1 us ramp (us) | at most 0.1 | 0.052 | 0.049 | 0.048 | schematic | met |
 | kickback_first_edge: the first five edges after a reset as long as the kickback deck's operating point (mV) | at most 5 | 3.45 | 2.57 | 4.49 | extracted | met |
+| kickback_high_rail: the first twelve edges with VCORE held at 1.98 V at code 0 (mV) | at most 5 | 5.52 | 4.39 | 6.44 | extracted, run kickback-high-rail | missed at tt and ff_hot, pending |
 | disabled_current_low_vdd: VDD 1.62 V, VCORE 1.98 V (uA) | at most 1 | - | - | 0.192 | extracted | met |
 | latch_time_constant: growth of QP - QN from 20 to 200 mV, 1 mV input (ps) | at most 60 | 53.9 | 86.4 | 45.0 | extracted | missed at ss_cold, pending |
 | divider_ratio_code0 and code15: sigma of the tap ratio, 30 samples (%) | at most 0.06 | 0.030, 0.030 | - | - | schematic | met |
@@ -115,12 +116,17 @@ and the core's decision time miss at ss_cold on the drawn core, whose latch outp
 4.8 fF of wiring each and now the SR latch's decision pair; the whole delay keeps 4% of margin
 to its row. The SR latch was rebuilt in this run's design so that DROOP shows no runt pulse near
 the trip, which cost 68 ps of delay at ss_cold and 37 uW at tt (run runt-fix).
+The row kickback_high_rail comes from runs of 2026-12-30 on the same circuit (run
+kickback-high-rail). With VCORE well above the trip the TAP-side input device ends each
+evaluation in deep triode, and its channel charge moves the tap by more than 5 mV at tt and
+ff_hot; the attempts to cancel it are in that run and in doc/failures.rst.
 
 Runs of single benches, with the lines that they printed, are in runs/: core-sizing (the
 systematic offset, the kickback and the trim window, and the divider's mismatch run),
 core-layout (the drawn core), crossings, wake-step, max-step, corners (the first cut),
 latch-input-pair, mismatch-reset, clken-handover (CLKEN sampled in fd_clkbuf), runt-fix (the SR
-latch near the trip), power-up (fd_ctrl at a low supply, fd_por and the whole detector through a
+latch near the trip), kickback-high-rail (the kick with VCORE well above the trip and the
+attempts to cancel it), power-up (fd_ctrl at a low supply, fd_por and the whole detector through a
 power-up at every corner) and droop-records (the model's detection latency on long droop
 records, made by `make records`). runs/ci-time gives the CPU and wall time of each bench. Rows that are
 missed or not built yet are listed in signoff/pending with their reason, and CI prints that

@@ -136,3 +136,22 @@ disabled ff_hot_high_rc: idd_ua=0.28561
 Every row holds at the crossings. The release is highest at ss_cold with low capacitance,
 28 mV inside the 1.55 V bound, because the divider's ratio there is set by its MIM capacitors
 against the n-well capacitance of its PMOS, and the two move apart.
+
+## The kickback with VCORE held at 1.98 V
+
+The kickback deck gained a second run, with VCORE held at 1.98 V at code 0 (row
+kickback_high_rail, run kickback-high-rail). `signoff sim benches/crossings.toml kickback -j 4
+--out build/crossings` on commit 9abd677's circuit with that deck, on 2026-12-30, printed (the
+kick near the trip, the kick with VCORE at 1.98 V, both in mV, and DROOP in the tenth cycle of
+the second run, in V):
+
+```
+kickback ss_cold_nominal_rc: kickback_mv=2.9316 rail_kickback_mv=4.865 output_rail_v=1.78405E-06
+kickback ff_hot_low_vdd: kickback_mv=4.1483 rail_kickback_mv=6.093 output_rail_v=3.13759E-05
+kickback ss_cold_low_rc: kickback_mv=3.3655 rail_kickback_mv=5.425 output_rail_v=1.78458E-06
+kickback ff_hot_high_rc: kickback_mv=3.5027 rail_kickback_mv=5.208 output_rail_v=-0.000165812
+```
+
+Near the trip the kick holds at every crossing. With VCORE at 1.98 V it misses at three of the
+four, as it does at tt and ff_hot; at ss_cold it misses with low capacitance, where the tap
+carries less of it. DROOP stayed low, as it should, at each crossing.
