@@ -246,10 +246,9 @@ are referred to the divider tap; at VCORE they are larger by 1/r, from 1/0.600 a
 
 All figures come from the CI run on commit e1f200a (run ci-time), except the kickback with VCORE
 held at 1.98 V, which comes from the runs of 2026-12-30 on the same circuit (run
-kickback-high-rail). The logic closes the stock
-OpenROAD flow on sky130hd with a setup slack of 0.048 ns at the slow corner and a hold slack of
-0.154 ns at the fast one, both with a 5% derate, and no routing violation; its self-checking
-testbench passes all of its checks (the same run).
+kickback-high-rail). The logic closes the stock OpenROAD flow on sky130hd with a setup slack of
+0.048 ns at the slow corner and a hold slack of 0.154 ns at the fast one, both with a 5% derate,
+and no routing violation; its self-checking testbench passes all of its checks (the same run).
 
 Delay and the regeneration model
 --------------------------------

@@ -245,7 +245,7 @@ kickback_high_rail, run kickback-high-rail). At the end of each evaluation XP, X
 0 V, so the TAP-side device sits in deep triode with a channel charge of about
 Cox W L (VTAP - VT), drawn from the tap. That charge grows with the tap's level. CS also starts
 higher before the edge when the tap is high (0.90 V at ff_hot before the first edge), but that
-adds only the 0.9 mV overshoot before TAP settles at -5.6 mV.
+can account at most for the 0.9 mV overshoot before TAP settles at -5.6 mV.
 
 No fix was found that keeps the other rows. Devices on each input with their source and drain on
 CLKI give the charge back as the clock rises, and brought the kick to 4.48 mV at ff_hot drawn and

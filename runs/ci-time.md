@@ -15,6 +15,43 @@ thirty, and power and disabled once.
 The plan's budget is the CPU per run in the table of Fogbank-Droop architecture, section
 Verification, and a whole run within 30 minutes on 8 cores.
 
+## CI run with the kickback row at VCORE 1.98 V: commit accce61
+
+`.ci/run` on a clean clone of commit accce61, which adds a second run to the kickback deck
+(VCORE held at 1.98 V) and its row kickback_high_rail, with the circuit unchanged, with an empty
+HOME, on 2026-12-30 on a new machine of the same kind (8 cores, Intel Xeon, 2.00 GHz): SIGNOFF
+OPEN for both configurations with exit 0, the three rows failing before and kickback_high_rail
+(6.441 mV at ff_hot) failing, all four on the pending list, all four faults caught, and every
+other value of the figures line equal, to the digits that the README gives, to the run on
+e1f200a. Wall time 32 min 34 s, over the 30 minutes of the budget,
+user CPU 12226 s and system CPU 147 s for the whole script.
+
+| Bench | Runs | Longest run, wall (s) | Largest CPU of one run (s) | CPU of all runs (s) |
+|---|---|---|---|---|
+| core | 3 | 5 | 6 | 14 |
+| decide | 3 | 224 | 223 | 648 |
+| delay | 6 | 42 | 43 | 214 |
+| disabled | 1 | 329 | 324 | 324 |
+| divider | 26 | 0 | 1 | 15 |
+| flow | 1 | 108 | 95 | 95 |
+| kickback | 3 | 17 | 18 | 54 |
+| latch | 3 | 5 | 6 | 17 |
+| logic | 2 | 1 | 1 | 2 |
+| metastable | 3 | 383 | 382 | 813 |
+| model | 6 | 68 | 68 | 383 |
+| noise | 3 | 4 | 5 | 11 |
+| offset | 30 | 43 | 43 | 928 |
+| por | 3 | 27 | 27 | 76 |
+| power | 1 | 112 | 112 | 112 |
+| threshold | 3 | 594 | 592 | 1749 |
+| trim | 30 | 36 | 36 | 899 |
+| trimlaw | 3 | 232 | 229 | 673 |
+| wake | 7 | 932 | 926 | 5148 |
+
+The benches took 12175 s of CPU in all, 4975 s over the 7200 s budget; on 2 cores this CPU
+would take about 101 minutes, inside the 120 minutes of a CI run there. The kickback bench's
+second run took its CPU from 34 to 54 s. The row ci_time on the pending list holds the miss.
+
 ## CI run after the review of that change: commit 8cd0041
 
 `.ci/run` on a clean clone of commit 8cd0041, which from 29d7afa rewraps lines of the README and
