@@ -54,8 +54,8 @@ dropped.
 Screens at ff_hot with VCORE at 1.98 V: fixed capacitors of 3 to 6 fF from CLKI to TAP and to
 REFI gave 5.07 to 5.23 mV, because they take their charge back on the falling edge before the
 input device returns its own. PMOS devices with their source and drain on CLKI gave 5.85 to
-6.56 mV, for the same reason. Long narrow nfet_01v8 devices of 1.0 to 1.26 um2 gave 4.19 to
-4.36 mV, about what the half-area devices gave.
+6.56 mV, for the same reason. Longer nfet_01v8 devices of about 1.25 um2 (w = 0.84 to 1.25 um,
+l = 1 to 1.5 um) gave 4.19 to 4.24 mV, about what the half-area devices gave (4.21 mV).
 
 ## Attempt 2: long cancellation devices, drawn
 
@@ -83,8 +83,9 @@ the wiring. It hardly changed with the device's size.
 
 A res_high_po of 0.35 um by 4 um (about 4 kOhm) from CLKI to the sources and drains of the 1.2 um
 devices, so that the clock's early rise is not loaded and the charge comes back nearer the time
-that the pair draws. Screen at ff_hot, VCORE 1.98 V: 4.59 mV, with the positive spike on the
-rising edge down from 4.1 to 0.4 mV. On the schematic at ss_cold and tt:
+that the pair draws. Screen at ff_hot, VCORE 1.98 V: 4.59 mV, with a positive spike of 0.44 mV
+on the rising edge, against 4.07 mV for 1.5 um devices without the resistor. On the schematic
+at ss_cold and tt:
 
 | Figure | Without devices | Devices, no resistor | Devices and resistor |
 |---|---|---|---|
