@@ -61,13 +61,13 @@ and none toggles while disabled.
 
 All figures below but those of the row kickback_high_rail come from one run: `.ci/run` on a
 clean clone of commit e1f200a on 2026-12-26, in which both configurations ended OPEN on their
-rows, every failing row on the pending list (run ci-time). A figure tagged extracted comes
-from a bench that simulates the drawn fd_core from its extraction (capacitance only) with the
-other blocks from their schematics; one tagged schematic involves no drawn block, and model
-figures come from the comparator model in model/. Limits are the specification's, and the rows below the line are the
-project's own. Each corner shows the worst value that the run printed there; "-" is a corner
-that the row does not name. doc/datasheet.rst describes the detector to an integrator, with
-the main curves.
+rows, every failing row on the pending list (run ci-time). A figure tagged extracted comes from
+a bench that simulates the drawn fd_core from its extraction (capacitance only) with the other
+blocks from their schematics; one tagged schematic involves no drawn block, and model figures
+come from the comparator model in model/. Limits are the specification's, and the rows below
+the line are the project's own. Each corner shows the worst value that the run printed there;
+"-" is a corner that the row does not name. doc/datasheet.rst describes the detector to an
+integrator, with the main curves.
 
 | Row | Limit | tt | ss_cold | ff_hot | Tag | Verdict |
 |---|---|---|---|---|---|---|
