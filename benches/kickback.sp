@@ -4,8 +4,8 @@ kickback at the tap and at the reference, analog front at code 0
 * The tap sits 5 mV above the trip, then 5 mV below it from edge 13 on. The operating point
 * has CLKI low, the state that a long reset such as the wake-up leaves, so the first edge at
 * 0.5 ns is the first decision after enable. A second run holds VCORE at 1.98 V, the top of the
-* sensing range and well above the trip at code 0, where the TAP-side input device takes the
-* whole tail current.
+* sensing range and well above the trip at code 0, where the TAP-side input device takes nearly
+* all of the tail current.
 .param above = {(0.9 + 0.005) / 0.6}
 .param below = {(0.9 - 0.005) / 0.6}
 

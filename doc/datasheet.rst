@@ -426,15 +426,14 @@ Known limitations
   decision time 501.8 ps against 430 ps (extracted). QP and QN carry 4.8 fF of wiring each in the
   drawn core and the SR latch's decision pair as load. The whole delay keeps 4% of margin to
   its limit at ss_cold.
-- The kickback at TAP exceeds its 5 mV when VCORE sits well above the trip, the usual state of
-  the rail. With VCORE held at 1.98 V at code 0, 288 mV above the trip at the tap, the tap moves
-  by 6.44 mV at ff_hot, 5.52 mV at tt and 4.39 mV at ss_cold (extracted, run
+- The kickback at TAP exceeds the 5 mV limit when VCORE sits well above the trip, the usual
+  state of the rail. With VCORE held at 1.98 V at code 0, 288 mV above the trip at the tap, the
+  tap moves by 6.44 mV at ff_hot, 5.52 mV at tt and 4.39 mV at ss_cold (extracted, run
   kickback-high-rail), against 4.49 mV at most with the tap 5 mV from the trip. At the crossings
   it reached 6.09 mV at ff_hot with VDD at 1.62 V and 5.43 mV at ss_cold with low capacitance
-  (run crossings). At the end of
-  each evaluation the TAP-side input device is in deep triode, and its channel charge grows with
-  the tap's level. DROOP read in the tenth cycle of that run was low at every corner, as it
-  should be.
+  (run crossings). At the end of each evaluation the TAP-side input device is in deep triode,
+  and its channel charge grows with the tap's level. DROOP read in the tenth cycle of that run
+  was low at every corner, as it should be.
 - The trip depends on the previous decision. In the metastability search, which starts each
   decision from the same state, the trips after a decision for DROOP and after one against it
   differ by 0.20 mV at tt, about 0.1 mV at ss_cold and 0.20 mV at ff_hot (extracted core, the

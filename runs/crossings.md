@@ -153,5 +153,5 @@ kickback ff_hot_high_rc: kickback_mv=3.5027 rail_kickback_mv=5.208 output_rail_v
 ```
 
 Near the trip the kick holds at every crossing. With VCORE at 1.98 V it misses at three of the
-four, as it does at tt and ff_hot; at ss_cold it misses with low capacitance, where the tap
-carries less of it. DROOP stayed low, as it should, at each crossing.
+four, as it does at tt and ff_hot; at ss_cold it misses only with low capacitance. DROOP stayed
+low, as it should, at each crossing.
