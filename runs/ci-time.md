@@ -15,6 +15,42 @@ thirty, and power and disabled once.
 The plan's budget is the CPU per run in the table of Fogbank-Droop architecture, section
 Verification, and a whole run within 30 minutes on 8 cores.
 
+## CI run after the review of the kickback change: commit 299ad76
+
+`.ci/run` on a clean clone of commit 299ad76, which from accce61 changes a comment of the
+kickback deck, the documents and the records, with an empty HOME, on 2026-12-30 on the same
+machine as the run on accce61: SIGNOFF OPEN for both configurations with exit 0, the same four
+rows failing on the pending list, all four faults caught, and the same figures line of
+signoff/droop.toml as that run, value for value; core_decision was again 501.83 ps (the core's
+own figures line of the run on accce61 was not kept). Wall time 33 min 8 s, over the 30 minutes of the budget, user CPU 12557 s and system CPU
+149 s for the whole script.
+
+| Bench | Runs | Longest run, wall (s) | Largest CPU of one run (s) | CPU of all runs (s) |
+|---|---|---|---|---|
+| core | 3 | 4 | 4 | 13 |
+| decide | 3 | 221 | 220 | 649 |
+| delay | 6 | 37 | 37 | 184 |
+| disabled | 1 | 382 | 375 | 375 |
+| divider | 28 | 0 | 1 | 10 |
+| flow | 1 | 123 | 107 | 107 |
+| kickback | 3 | 26 | 27 | 71 |
+| latch | 3 | 7 | 7 | 20 |
+| logic | 2 | 0 | 0 | 1 |
+| metastable | 3 | 358 | 359 | 805 |
+| model | 6 | 88 | 87 | 386 |
+| noise | 3 | 4 | 5 | 12 |
+| offset | 30 | 39 | 39 | 899 |
+| por | 3 | 30 | 29 | 84 |
+| power | 1 | 142 | 142 | 142 |
+| threshold | 3 | 606 | 602 | 1751 |
+| trim | 30 | 43 | 43 | 852 |
+| trimlaw | 3 | 273 | 269 | 761 |
+| wake | 7 | 931 | 925 | 5366 |
+
+The benches took 12488 s of CPU in all, 5288 s over the 7200 s budget; on 2 cores this CPU
+would take about 104 minutes, inside the 120 minutes of a CI run there. The row ci_time on the
+pending list holds the miss.
+
 ## CI run with the kickback row at VCORE 1.98 V: commit accce61
 
 `.ci/run` on a clean clone of commit accce61, which adds a second run to the kickback deck
